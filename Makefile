@@ -1,0 +1,22 @@
+PYTHON ?= python3
+BUILD ?= build
+CELLS := $(shell $(PYTHON) -c "from aalbiasprims.cells import CELLS; print(' '.join(CELLS))")
+
+.PHONY: views library test pytest signoff clean
+
+views:
+	$(PYTHON) -m aalbiasprims.views --build $(BUILD)
+
+library: views
+	$(PYTHON) -m aalbiasprims.library --build $(BUILD) $(CELLS)
+
+test: pytest signoff
+
+pytest: views
+	$(PYTHON) -m pytest -q
+
+signoff: views
+	signoff run signoff/bias_tile.toml
+
+clean:
+	rm -rf $(BUILD)

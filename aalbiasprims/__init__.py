@@ -1,0 +1,3 @@
+from .primitives import Device, DeviceArray, GuardRing, Mirror
+
+__all__ = ["Device", "DeviceArray", "GuardRing", "Mirror"]

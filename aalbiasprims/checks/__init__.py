@@ -1,0 +1,19 @@
+from aalbiasprims.checks import centroids, guard_rings, klayout_lvs, lef_pins
+
+CHECKS = {
+    "lef_pins": lef_pins.check,
+    "centroids": centroids.check,
+    "guard_rings": guard_rings.check,
+    "klayout_lvs": klayout_lvs.check,
+}
+
+
+def run(name, paths, **options):
+    """Run one check and return its failure messages, an empty list on a pass."""
+    if name not in CHECKS:
+        raise ValueError(f"unknown check {name!r}, known checks are {', '.join(CHECKS)}")
+    try:
+        failures = CHECKS[name](list(paths), **options)
+    except Exception as error:
+        failures = [f"{name} crashed: {type(error).__name__}: {error}"]
+    return [" ".join(str(failure).split()) for failure in failures]

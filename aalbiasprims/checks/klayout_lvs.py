@@ -1,0 +1,138 @@
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from aalbiasprims.checks.layout import CheckError, read_gds, top_cell
+from aalbiasprims.tech import kit_root
+
+TIMEOUT = 600
+MATCH = "Congratulations! Netlists match."
+MISMATCH = "Netlists don't match"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def netlist_path(gds):
+    gds = Path(gds)
+    return gds.parent.parent / "spice" / (gds.stem + ".spice")
+
+
+def cdl_text(spice):
+    """The netlist as the kit's deck reads it: MOS as M lines, and no dummy shorted on all four pins.
+
+    The deck takes an X line as a call of a missing subcircuit, and its extraction drops a device
+    whose gate, source, drain and bulk are one net, so such a device can't be matched.
+    """
+    lines = []
+    for number, line in enumerate(spice.splitlines(), 1):
+        words = line.split()
+        if words and words[0][0] in "Xx" and any(word.lower() in MOS_MODELS for word in words):
+            if len(words) < 6 or words[5].lower() not in MOS_MODELS:
+                raise CheckError(f"line {number} is not a MOS line of four nets and a model: {line.strip()}")
+            if len(set(words[1:5])) == 1:
+                continue
+            line = "M" + line.lstrip()[1:]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def script():
+    try:
+        path = kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
+    except RuntimeError as error:
+        raise CheckError(str(error)) from None
+    if not path.is_file():
+        raise CheckError(f"{path} not found")
+    return path
+
+
+def mismatches(report, limit=5):
+    database = db.LayoutVsSchematic()
+    try:
+        database.read(str(report))
+    except RuntimeError:
+        return []
+    found = []
+    for pair in database.xref().each_circuit_pair():
+        if pair.first() is None or pair.second() is None:
+            name = (pair.first() or pair.second()).name
+            side = "schematic" if pair.first() is None else "layout"
+            found.append(f"circuit {name} is only in the {side}")
+            continue
+        for kind, items in (("device", database.xref().each_device_pair(pair)),
+                            ("net", database.xref().each_net_pair(pair)),
+                            ("pin", database.xref().each_pin_pair(pair))):
+            for item in items:
+                if item.status() != db.NetlistCrossReference.Match:
+                    names = [side.expanded_name() if side else "-" for side in (item.first(), item.second())]
+                    found.append(f"{kind} {names[0]} (layout) / {names[1]} (schematic)")
+    return found[:limit]
+
+
+def run_lvs(gds, netlist, run_dir, timeout):
+    gds = Path(gds)
+    layout = read_gds(gds)
+    cell = top_cell(layout)
+    if cell.name != gds.stem:
+        raise CheckError(f"top cell {cell.name} does not match the file name")
+    if not Path(netlist).is_file():
+        raise CheckError(f"netlist {netlist} not found")
+    cdl = Path(run_dir) / f"{gds.stem}.cdl"
+    cdl.write_text(cdl_text(Path(netlist).read_text(errors="replace")))
+    if shutil.which("klayout") is None:
+        raise CheckError("klayout is not on PATH")
+
+    command = [os.environ.get("PYTHON_EXE") or sys.executable, str(script()), f"--layout={gds.resolve()}",
+               f"--netlist={cdl.resolve()}", f"--topcell={cell.name}", f"--run_dir={run_dir}"]
+    try:
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   cwd=run_dir, start_new_session=True)
+    except OSError as error:
+        raise CheckError(f"LVS did not start ({error})") from None
+    try:
+        output, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        # run_lvs.py starts klayout through a shell, so the whole process group goes
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise CheckError(f"LVS timed out after {timeout} s (run dir {run_dir})") from None
+
+    # run_lvs.py exits 0 on a mismatch too, so the verdict is taken from the log of the rule deck
+    stem = gds.name.split(".")[0]
+    log = Path(run_dir) / f"{stem}.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if process.returncode != 0:
+        last = output.strip().splitlines()[-1:] or ["no output"]
+        raise CheckError(f"LVS exited with {process.returncode} ({last[0].strip()}) in {run_dir}")
+    if MATCH in text and MISMATCH not in text:
+        return []
+    if MISMATCH not in text:
+        raise CheckError(f"LVS gave no verdict in {log}")
+    details = mismatches(Path(run_dir) / f"{stem}.lvsdb")
+    return [f"netlists don't match ({'; '.join(details) or 'see log'}), log {log}"]
+
+
+def check(paths, netlist=None, run_dir=None, timeout=TIMEOUT):
+    paths = [str(path) for path in paths]
+    if not paths:
+        return ["no GDS file given"]
+    if netlist is not None and len(paths) > 1:
+        return ["give one GDS with an explicit netlist"]
+    failures = []
+    for gds in paths:
+        directory = Path(run_dir) / Path(gds).stem if run_dir else Path(tempfile.mkdtemp(prefix="klayout_lvs_"))
+        directory.mkdir(parents=True, exist_ok=True)
+        try:
+            found = run_lvs(gds, netlist or netlist_path(gds), directory, timeout)
+        except CheckError as error:
+            found = [str(error)]
+        failures += [f"{gds}: {message}" for message in found]
+        # keep the run directory of a failed run for inspection
+        if not run_dir and (not found or not any(directory.iterdir())):
+            shutil.rmtree(directory, ignore_errors=True)
+    return failures

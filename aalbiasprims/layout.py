@@ -1,0 +1,127 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .tech import LAYERS, rule
+
+
+@dataclass
+class Pin:
+    name: str
+    layer: str
+    box: tuple
+
+
+@dataclass
+class Drawing:
+    """Shapes of one cell in nm, by layer name, with its ports and subcells."""
+
+    name: str
+    shapes: dict = field(default_factory=dict)
+    pins: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if layer not in LAYERS:
+            raise KeyError(f"unknown layer {layer}")
+        left, right = sorted((int(x0), int(x1)))
+        bottom, top = sorted((int(y0), int(y1)))
+        if left == right or bottom == top:
+            raise ValueError(f"empty {layer} box at ({left}, {bottom})")
+        self.shapes.setdefault(layer, []).append((left, bottom, right, top))
+
+    def pin(self, name, layer, x0, y0, x1, y1):
+        box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.rect(layer, *box)
+        self.pins.append(Pin(name, layer, box))
+
+    def place(self, drawing, dx, dy):
+        self.instances.append((drawing, int(dx), int(dy)))
+
+    def merge(self, other, dx=0, dy=0):
+        for layer, boxes in other.shapes.items():
+            for x0, y0, x1, y1 in boxes:
+                self.rect(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        for pin in other.pins:
+            x0, y0, x1, y1 = pin.box
+            self.pins.append(Pin(pin.name, pin.layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)))
+
+    def moved_to_origin(self):
+        x0, y0, _, _ = self.bbox()
+        moved = Drawing(self.name)
+        moved.merge(self, -x0, -y0)
+        moved.instances = [(child, dx - x0, dy - y0) for child, dx, dy in self.instances]
+        return moved
+
+    def bbox(self):
+        boxes = [box for layer_boxes in self.shapes.values() for box in layer_boxes]
+        for child, dx, dy in self.instances:
+            x0, y0, x1, y1 = child.bbox()
+            boxes.append((x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+        if not boxes:
+            raise ValueError(f"{self.name} is empty")
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def to_cell(self, layout, made=None):
+        made = {} if made is None else made
+        if self.name in made:
+            return made[self.name]
+        cell = layout.create_cell(self.name)
+        made[self.name] = cell
+        for layer, boxes in self.shapes.items():
+            index = layout.layer(*LAYERS[layer])
+            region = db.Region([db.Box(*box) for box in boxes])
+            cell.shapes(index).insert(region.merged())
+        for pin in self.pins:
+            metal = pin.layer.split(".")[0]
+            pin_layer = layout.layer(*LAYERS[metal + ".pin"])
+            text_layer = layout.layer(*LAYERS[metal + ".text"])
+            box = db.Box(*pin.box)
+            cell.shapes(pin_layer).insert(box)
+            cell.shapes(text_layer).insert(db.Text(pin.name, db.Trans(box.center().x, box.center().y)))
+        for child, dx, dy in self.instances:
+            child_cell = child.to_cell(layout, made)
+            cell.insert(db.CellInstArray(child_cell.cell_index(), db.Trans(dx, dy)))
+        return cell
+
+
+def contact_column(drawing, layer, x_center, y0, y1, size, space, enclosure):
+    """Contacts or vias centred on x between y0 and y1, keeping an end enclosure."""
+    pitch = size + space
+    room = (y1 - y0) - 2 * enclosure
+    if room < size:
+        raise ValueError(f"no room for {layer} between {y0} and {y1}")
+    count = (room - size) // pitch + 1
+    span = (count - 1) * pitch + size
+    start = y0 + (y1 - y0 - span) // 2
+    start -= start % 5
+    for index in range(count):
+        bottom = start + index * pitch
+        drawing.rect(layer, x_center - size // 2, bottom, x_center + size // 2, bottom + size)
+    return count
+
+
+def contact_row(drawing, layer, y_center, x0, x1, size, space, enclosure):
+    pitch = size + space
+    room = (x1 - x0) - 2 * enclosure
+    if room < size:
+        raise ValueError(f"no room for {layer} between {x0} and {x1}")
+    count = (room - size) // pitch + 1
+    span = (count - 1) * pitch + size
+    start = x0 + (x1 - x0 - span) // 2
+    start -= start % 5
+    for index in range(count):
+        left = start + index * pitch
+        drawing.rect(layer, left, y_center - size // 2, left + size, y_center + size // 2)
+    return count
+
+
+def via1(drawing, x, y):
+    half = rule("V1_a") // 2
+    drawing.rect("Via1", x - half, y - half, x + half, y + half)
+
+
+def via2(drawing, x, y):
+    half = rule("Vn_a") // 2
+    drawing.rect("Via2", x - half, y - half, x + half, y + half)

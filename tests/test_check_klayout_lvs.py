@@ -1,0 +1,50 @@
+import pytest
+from cases import lvs
+
+from aalbiasprims.checks import klayout_lvs, run
+from aalbiasprims.checks.layout import CheckError
+
+
+def test_matching_netlist_passes(tmp_path):
+    gds = lvs.draw(tmp_path)
+    lvs.netlist(tmp_path)
+    assert run("klayout_lvs", [gds], run_dir=tmp_path / "runs") == []
+
+
+def test_wrong_width_fails(tmp_path):
+    gds = lvs.draw(tmp_path)
+    lvs.netlist(tmp_path, width="3u")
+    failures = run("klayout_lvs", [gds], run_dir=tmp_path / "runs")
+    assert len(failures) == 1 and "don't match" in failures[0]
+
+
+def test_missing_netlist_fails(tmp_path):
+    failures = run("klayout_lvs", [lvs.draw(tmp_path)], run_dir=tmp_path / "runs")
+    assert len(failures) == 1 and "not found" in failures[0]
+
+
+def test_missing_gds_fails(tmp_path):
+    netlist = lvs.netlist(tmp_path)
+    failures = run("klayout_lvs", [tmp_path / "gds" / "nfet.gds"], netlist=netlist, run_dir=tmp_path / "runs")
+    assert len(failures) == 1 and "not found" in failures[0]
+
+
+def test_time_out_fails(tmp_path):
+    gds = lvs.draw(tmp_path)
+    lvs.netlist(tmp_path)
+    failures = run("klayout_lvs", [gds], run_dir=tmp_path / "runs", timeout=0.5)
+    assert len(failures) == 1 and "timed out" in failures[0]
+
+
+def test_cdl_takes_mos_as_m_lines_and_drops_shorted_dummies():
+    spice = ("* cell\n.subckt cell d g s VSS\nXM1 d g s VSS sg13_lv_nmos w=2u l=1u ng=1 m=4\n"
+             "XMdummy VSS VSS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=2\nXR1 a b VSS rppd w=0.5u l=5u\n.ends cell\n")
+    cdl = klayout_lvs.cdl_text(spice)
+    assert "MM1 d g s VSS sg13_lv_nmos w=2u l=1u ng=1 m=4" in cdl
+    assert "dummy" not in cdl
+    assert "XR1 a b VSS rppd" in cdl
+
+
+def test_cdl_refuses_a_garbled_mos_line():
+    with pytest.raises(CheckError, match="line 2"):
+        klayout_lvs.cdl_text(".subckt cell d g\nXM1 d g sg13_lv_nmos w=2u l=1u\n.ends\n")
