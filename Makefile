@@ -16,7 +16,7 @@ pytest: views
 	$(PYTHON) -m pytest -q
 
 signoff: views
-	signoff run signoff/bias_tile.toml
+	signoff run signoff/bias_tile.toml -v
 
 clean:
 	rm -rf $(BUILD)

@@ -86,42 +86,33 @@ class Drawing:
         return cell
 
 
-def contact_column(drawing, layer, x_center, y0, y1, size, space, enclosure):
-    """Contacts or vias centred on x between y0 and y1, keeping an end enclosure."""
+def cut_positions(layer, low, high, size, space, enclosure):
+    """Lower edges of the cuts that fit, centred, between low and high with an end enclosure."""
     pitch = size + space
-    room = (y1 - y0) - 2 * enclosure
+    room = (high - low) - 2 * enclosure
     if room < size:
-        raise ValueError(f"no room for {layer} between {y0} and {y1}")
+        raise ValueError(f"no room for {layer} between {low} and {high}")
     count = (room - size) // pitch + 1
-    span = (count - 1) * pitch + size
-    start = y0 + (y1 - y0 - span) // 2
+    start = low + (high - low - (count - 1) * pitch - size) // 2
     start -= start % 5
-    for index in range(count):
-        bottom = start + index * pitch
+    return [start + index * pitch for index in range(count)]
+
+
+def contact_column(drawing, layer, x_center, y0, y1, size, space, enclosure):
+    for bottom in cut_positions(layer, y0, y1, size, space, enclosure):
         drawing.rect(layer, x_center - size // 2, bottom, x_center + size // 2, bottom + size)
-    return count
 
 
 def contact_row(drawing, layer, y_center, x0, x1, size, space, enclosure):
-    pitch = size + space
-    room = (x1 - x0) - 2 * enclosure
-    if room < size:
-        raise ValueError(f"no room for {layer} between {x0} and {x1}")
-    count = (room - size) // pitch + 1
-    span = (count - 1) * pitch + size
-    start = x0 + (x1 - x0 - span) // 2
-    start -= start % 5
-    for index in range(count):
-        left = start + index * pitch
+    for left in cut_positions(layer, x0, x1, size, space, enclosure):
         drawing.rect(layer, left, y_center - size // 2, left + size, y_center + size // 2)
-    return count
 
 
 def via1(drawing, x, y):
-    half = rule("V1_a") // 2
+    half = rule("V1.a") // 2
     drawing.rect("Via1", x - half, y - half, x + half, y + half)
 
 
 def via2(drawing, x, y):
-    half = rule("Vn_a") // 2
+    half = rule("Vn.a") // 2
     drawing.rect("Via2", x - half, y - half, x + half, y + half)

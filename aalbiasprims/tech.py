@@ -1,32 +1,45 @@
 import json
 import os
+import xml.etree.ElementTree as ElementTree
+from collections.abc import Mapping
 from functools import lru_cache
 from pathlib import Path
 
 DBU_UM = 0.001
 GRID = 5
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-    "NWell": (31, 0),
-    "TEXT": (63, 0),
+# layer name here: purpose in the kit's layer properties
+LAYER_PURPOSES = {
+    "Activ": "Activ.drawing",
+    "GatPoly": "GatPoly.drawing",
+    "Cont": "Cont.drawing",
+    "pSD": "pSD.drawing",
+    "NWell": "NWell.drawing",
+    "Metal1": "Metal1.drawing",
+    "Metal1.pin": "Metal1.pin",
+    "Metal1.text": "Metal1.text",
+    "Via1": "Via1.drawing",
+    "Metal2": "Metal2.drawing",
+    "Metal2.pin": "Metal2.pin",
+    "Metal2.text": "Metal2.text",
+    "Via2": "Via2.drawing",
+    "Metal3": "Metal3.drawing",
+    "Metal3.pin": "Metal3.pin",
+    "Metal3.text": "Metal3.text",
+    "TEXT": "TEXT.drawing",
 }
 
 METALS = ("Metal1", "Metal2", "Metal3")
+
+# every rule the drawers read, by its name in the kit's DRC deck
+DRAWN_RULES = (
+    "Act.a", "Act.b", "Gat.a", "Gat.b", "Gat.c",
+    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
+    "M1.a", "M1.b", "M1.c1",
+    "V1.a", "V1.c", "V1.c1",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d", "Vn.a",
+    "pSD.c", "pSD.c1", "NW.e",
+)
 
 
 def kit_root():
@@ -43,18 +56,59 @@ def tech_json():
     return kit_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 
 
+def layer_properties():
+    return kit_root() / "libs.tech/klayout/tech/sg13g2.lyp"
+
+
 @lru_cache(maxsize=None)
 def _tech_params():
-    path = tech_json()
-    with open(path) as handle:
+    with open(tech_json()) as handle:
         return json.load(handle)["techParams"]
 
 
+@lru_cache(maxsize=None)
+def _kit_layers():
+    sources = {}
+    for properties in ElementTree.parse(layer_properties()).getroot().iter("properties"):
+        name, source = properties.findtext("name"), properties.findtext("source")
+        if name and source and "/" in source:
+            number, datatype = source.strip().split("@")[0].split("/")
+            sources[name.strip()] = (int(number), int(datatype))
+    layers = {}
+    for name, purpose in LAYER_PURPOSES.items():
+        if purpose not in sources:
+            raise RuntimeError(f"{purpose} is not in {layer_properties()}")
+        layers[name] = sources[purpose]
+    return layers
+
+
+class _Layers(Mapping):
+    """(layer, datatype) by name, read from the kit when first asked for."""
+
+    def __getitem__(self, name):
+        return _kit_layers()[name]
+
+    def __iter__(self):
+        return iter(LAYER_PURPOSES)
+
+    def __len__(self):
+        return len(LAYER_PURPOSES)
+
+    def __contains__(self, name):
+        return name in LAYER_PURPOSES
+
+
+LAYERS = _Layers()
+
+
 def rule_um(name):
+    if name not in DRAWN_RULES:
+        raise KeyError(f"rule {name} is not one that the drawers read")
+    key = name.replace(".", "_")
     params = _tech_params()
-    if name not in params:
+    if key not in params:
         raise KeyError(f"rule {name} is not in {tech_json()}")
-    return float(params[name])
+    return float(params[key])
 
 
 def rule(name):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech import DBU_UM, LAYERS, METALS
+from .tech import DBU_UM, METALS
 
 GENERATOR = "aalbiasprims.views"
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}

@@ -1,31 +1,71 @@
 from dataclasses import dataclass
+from functools import lru_cache
 
 from ..layout import Drawing, contact_column, via1, via2
-from ..tech import rule, to_dbu
+from ..tech import rule, rule_um, snap, to_dbu
 from .guard_ring import GuardRing
 
 PATTERNS = ("common_centroid", "interdigitated", "row")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
-# drawing pitches in nm, each at or above the rule it serves
-STRIP = 2 * 110 + 160
-ISLAND_GAP = 300
-STRIP_METAL = 210
-TRACK_WIDTH = 200
-TRACK_PITCH = 460
-TRACK_EDGE = 165
-HEAD_WIDTH = 300
-HEAD_START = 150
-HEAD_CONTACT = 220
-HEAD_REACH = 450
-BUS_LOW, BUS_HIGH = 170, 430
-ROW_GAP = 400
-CHANNEL_GAP = 700
-TRUNK_WIDTH = 300
-TRUNK_PITCH = 700
-TRUNK_LEAST = 600
-RING_GAP = 800
 RING_WIDTH = 0.5
+
+
+@dataclass(frozen=True)
+class Pitches:
+    """Drawing dimensions in nm, each taken from the rule it serves plus a chosen margin."""
+
+    strip: int
+    strip_metal: int
+    strip_inset: int
+    island_gap: int
+    track_width: int
+    track_pitch: int
+    track_edge: int
+    head_width: int
+    head_start: int
+    head_contact: int
+    head_reach: int
+    bus_low: int
+    bus_high: int
+    row_gap: int
+    channel_gap: int
+    trunk_width: int
+    trunk_pitch: int
+    trunk_least: int
+    ring_gap: int
+
+
+@lru_cache(maxsize=None)
+def pitches():
+    contact = rule("Cnt.a")
+    strip_metal = max(rule("V1.a") + 2 * rule("V1.c"), contact, rule("M1.a"))
+    strip_inset = rule("Cnt.c") - rule("M1.c1")
+    track_width = max(rule("V1.a") + 2 * rule("Mn.c"), rule("Mn.a"))
+    head_contact = snap(max(rule("Cnt.e"), rule("M1.b") + rule("M1.c1") - strip_inset) + 10)
+    head_reach = head_contact + contact + rule("Cnt.d")
+    trunk_width = 300
+    return Pitches(
+        strip=2 * rule("Cnt.f") + contact,
+        strip_metal=strip_metal,
+        strip_inset=strip_inset,
+        island_gap=snap(rule("Act.b") + 90),
+        track_width=track_width,
+        track_pitch=snap(track_width + rule("Mn.b") + 50),
+        track_edge=strip_inset + rule("V1.c1") + rule("V1.a") // 2,
+        head_width=contact + 2 * rule("Cnt.d"),
+        head_start=head_contact - rule("Cnt.d"),
+        head_contact=head_contact,
+        head_reach=head_reach,
+        bus_low=head_contact - rule("M1.c1"),
+        bus_high=head_contact + contact + rule("M1.c1"),
+        row_gap=snap(max(rule("Gat.b"), rule("M1.b")) + 220),
+        channel_gap=700,
+        trunk_width=trunk_width,
+        trunk_pitch=trunk_width + 400,
+        trunk_least=snap(rule_um("Mn.d") * 1e6 / trunk_width) + 120,
+        ring_gap=800,
+    )
 
 
 @dataclass(frozen=True)
@@ -57,13 +97,14 @@ class DeviceArray:
     rail: str = ""
 
     def __post_init__(self):
+        pitch = pitches()
         if self.kind not in MODELS:
             raise ValueError(f"kind: {self.kind!r} is not nmos or pmos")
         width = to_dbu(self.finger_width, "finger_width")
         length = to_dbu(self.finger_length, "finger_length")
-        if not rule("Act_a") <= width <= 10000:
+        if not rule("Act.a") <= width <= 10000:
             raise ValueError(f"finger_width: {self.finger_width} um is outside 0.15 um to 10 um")
-        if not rule("Gat_a") <= length <= 10000:
+        if not rule("Gat.a") <= length <= 10000:
             raise ValueError(f"finger_length: {self.finger_length} um is outside 0.13 um to 10 um")
         if self.pattern not in PATTERNS:
             raise ValueError(f"pattern: {self.pattern!r} is not one of {', '.join(PATTERNS)}")
@@ -89,7 +130,7 @@ class DeviceArray:
             if len(gates) > 1:
                 raise ValueError(f"devices: a row would carry gates {sorted(gates)}, one is drawn")
             nets = self.row_nets(row)
-            if (len(nets) - 1) * TRACK_PITCH > width - 2 * TRACK_EDGE:
+            if (len(nets) - 1) * pitch.track_pitch > width - 2 * pitch.track_edge:
                 raise ValueError(
                     f"finger_width: {self.finger_width} um holds no {len(nets)} tracks ({', '.join(nets)})")
 
@@ -197,12 +238,13 @@ class DeviceArray:
         return elements
 
     def _draw_row(self, drawing, row, y, tracks, bus_reach):
+        pitch = pitches()
         width = to_dbu(self.finger_width)
         length = to_dbu(self.finger_length)
         track_y = {}
         count = len(tracks)
         for place, net in enumerate(tracks):
-            offset = (2 * place - (count - 1)) * TRACK_PITCH // 2
+            offset = (2 * place - (count - 1)) * pitch.track_pitch // 2
             centre = y + width // 2 + offset
             track_y[net] = centre - centre % 5
 
@@ -213,76 +255,75 @@ class DeviceArray:
             if element[0] == "gap":
                 drawing.rect("Activ", island_start, y, x, y + width)
                 island_start = None
-                x += ISLAND_GAP
+                x += pitch.island_gap
             elif element[0] == "strip":
                 if island_start is None:
                     island_start = x
-                strips.append((x + STRIP // 2, element[1]))
-                x += STRIP
+                strips.append((x + pitch.strip // 2, element[1]))
+                x += pitch.strip
             else:
                 gates.append((x, element[1]))
                 x += length
         drawing.rect("Activ", island_start, y, x, y + width)
-        row_end = x
 
-        size, space, edge = rule("Cnt_a"), rule("Cnt_b"), rule("Cnt_c")
-        half_metal = STRIP_METAL // 2
-        dummy_strips = []
+        size, space, edge = rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.c")
+        half_metal = pitch.strip_metal // 2
         for centre, net in strips:
             contact_column(drawing, "Cont", centre, y, y + width, size, space, edge)
-            drawing.rect("Metal1", centre - half_metal, y + 20, centre + half_metal, y + width - 20)
+            drawing.rect("Metal1", centre - half_metal, y + pitch.strip_inset, centre + half_metal, y + width - pitch.strip_inset)
             via1(drawing, centre, track_y[net])
 
-        head_half = max(length // 2, HEAD_WIDTH // 2)
+        head_half = max(length // 2, pitch.head_width // 2)
         active = [gx for gx, net in gates if net != self.rail]
         dummy_gates = [gx for gx, net in gates if net == self.rail]
         for gx in active:
             centre = gx + length // 2
-            drawing.rect("GatPoly", gx, y - rule("Gat_c"), gx + length, y + width + HEAD_START)
-            drawing.rect("GatPoly", centre - head_half, y + width + HEAD_START,
-                         centre + head_half, y + width + HEAD_REACH)
-            drawing.rect("Cont", centre - size // 2, y + width + HEAD_CONTACT,
-                         centre + size // 2, y + width + HEAD_CONTACT + size)
+            drawing.rect("GatPoly", gx, y - rule("Gat.c"), gx + length, y + width + pitch.head_start)
+            drawing.rect("GatPoly", centre - head_half, y + width + pitch.head_start,
+                         centre + head_half, y + width + pitch.head_reach)
+            drawing.rect("Cont", centre - size // 2, y + width + pitch.head_contact,
+                         centre + size // 2, y + width + pitch.head_contact + size)
         for gx in dummy_gates:
             centre = gx + length // 2
-            drawing.rect("GatPoly", gx, y - HEAD_START, gx + length, y + width + rule("Gat_c"))
-            drawing.rect("GatPoly", centre - head_half, y - HEAD_REACH, centre + head_half, y - HEAD_START)
-            drawing.rect("Cont", centre - size // 2, y - HEAD_CONTACT - size,
-                         centre + size // 2, y - HEAD_CONTACT)
+            drawing.rect("GatPoly", gx, y - pitch.head_start, gx + length, y + width + rule("Gat.c"))
+            drawing.rect("GatPoly", centre - head_half, y - pitch.head_reach, centre + head_half, y - pitch.head_start)
+            drawing.rect("Cont", centre - size // 2, y - pitch.head_contact - size,
+                         centre + size // 2, y - pitch.head_contact)
 
         # dummy gates tie to their own rail strips below the row
         for end in (strips[: self.dummies + 1], strips[-(self.dummies + 1):]):
             left = end[0][0] - half_metal
             right = end[-1][0] + half_metal
-            drawing.rect("Metal1", left, y - BUS_HIGH, right, y - BUS_LOW)
+            drawing.rect("Metal1", left, y - pitch.bus_high, right, y - pitch.bus_low)
             for centre, _ in end:
-                drawing.rect("Metal1", centre - half_metal, y - BUS_HIGH, centre + half_metal, y + width - 20)
+                drawing.rect("Metal1", centre - half_metal, y - pitch.bus_high, centre + half_metal, y + width - pitch.strip_inset)
 
         # gate bus over the heads, out to the channel
         first = active[0] + length // 2 - head_half
-        drawing.rect("Metal1", first, y + width + BUS_LOW, bus_reach, y + width + BUS_HIGH)
+        drawing.rect("Metal1", first, y + width + pitch.bus_low, bus_reach, y + width + pitch.bus_high)
 
-        return track_y, row_end, y + width + (BUS_LOW + BUS_HIGH) // 2
+        return track_y, y + width + (pitch.bus_low + pitch.bus_high) // 2
 
     def drawing(self):
+        pitch = pitches()
         width = to_dbu(self.finger_width)
         drawing = Drawing(self.name)
         grid = self.placement()
-        row_pitch = width + 2 * HEAD_REACH + ROW_GAP
+        row_pitch = width + 2 * pitch.head_reach + pitch.row_gap
 
         nets = self.ports
         row_length = max(self._row_length(row) for row in grid)
-        trunk_x = {net: row_length + CHANNEL_GAP + place * TRUNK_PITCH for place, net in enumerate(nets)}
-        channel_end = row_length + CHANNEL_GAP + (len(nets) - 1) * TRUNK_PITCH + TRUNK_WIDTH // 2
+        trunk_x = {net: row_length + pitch.channel_gap + place * pitch.trunk_pitch for place, net in enumerate(nets)}
+        channel_end = row_length + pitch.channel_gap + (len(nets) - 1) * pitch.trunk_pitch + pitch.trunk_width // 2
 
         reach = {net: [] for net in nets}
-        half_track = TRACK_WIDTH // 2
-        via_pad = rule("V1_a") // 2 + rule("Mn_c1")
+        half_track = pitch.track_width // 2
+        via_pad = rule("V1.a") // 2 + rule("Mn.c1")
         for place, row in enumerate(grid):
             y = place * row_pitch
             tracks = self.row_nets(row)
             gate = self.devices[row[0]].gate
-            track_y, row_end, bus_y = self._draw_row(drawing, row, y, tracks, trunk_x[gate] + 200)
+            track_y, bus_y = self._draw_row(drawing, row, y, tracks, trunk_x[gate] + 200)
             for net, ty in track_y.items():
                 drawing.rect("Metal2", 0, ty - half_track, trunk_x[net] + via_pad, ty + half_track)
                 via2(drawing, trunk_x[net], ty)
@@ -293,8 +334,8 @@ class DeviceArray:
             reach[gate].append(bus_y)
 
         # guard ring around rows and channel
-        array_top = (len(grid) - 1) * row_pitch + width + HEAD_REACH
-        inner = (-RING_GAP, -HEAD_REACH - RING_GAP, channel_end + RING_GAP, array_top + RING_GAP)
+        array_top = (len(grid) - 1) * row_pitch + width + pitch.head_reach
+        inner = (-pitch.ring_gap, -pitch.head_reach - pitch.ring_gap, channel_end + pitch.ring_gap, array_top + pitch.ring_gap)
         ring = GuardRing(f"{self.name}_ring", "ptap" if self.kind == "nmos" else "ntap",
                          tuple(value / 1000 for value in inner), RING_WIDTH, self.rail)
         drawing.merge(ring.drawing())
@@ -307,26 +348,27 @@ class DeviceArray:
         via2(drawing, rx, ring_y)
 
         # trunks, each a port
-        half_trunk = TRUNK_WIDTH // 2
+        half_trunk = pitch.trunk_width // 2
         for net in nets:
             low, high = min(reach[net]) - via_pad, max(reach[net]) + via_pad
-            if high - low < TRUNK_LEAST:
-                low = (low + high) // 2 - TRUNK_LEAST // 2
+            if high - low < pitch.trunk_least:
+                low = (low + high) // 2 - pitch.trunk_least // 2
                 low -= low % 5
-                high = low + TRUNK_LEAST
+                high = low + pitch.trunk_least
             drawing.pin(net, "Metal3", trunk_x[net] - half_trunk, low, trunk_x[net] + half_trunk, high)
 
         if self.kind == "pmos":
-            grow = rule("pSD_c") + 20
-            drawing.rect("pSD", -grow, -rule("Gat_c") - grow, row_length + grow,
-                         (len(grid) - 1) * row_pitch + width + rule("Gat_c") + grow)
+            grow = rule("pSD.c") + 20
+            drawing.rect("pSD", -grow, -rule("Gat.c") - grow, row_length + grow,
+                         (len(grid) - 1) * row_pitch + width + rule("Gat.c") + grow)
         return drawing.moved_to_origin()
 
     def _row_length(self, row):
+        pitch = pitches()
         length = to_dbu(self.finger_length)
         total = 0
         for element in self._row_elements(row):
-            total += {"gap": ISLAND_GAP, "strip": STRIP, "gate": length}[element[0]]
+            total += {"gap": pitch.island_gap, "strip": pitch.strip, "gate": length}[element[0]]
         return total
 
 

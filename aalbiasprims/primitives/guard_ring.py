@@ -29,7 +29,7 @@ class GuardRing:
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"inner: {self.inner} is not a box")
         width = to_dbu(self.width, "width")
-        least = rule("Cnt_a") + 2 * rule("Cnt_c")
+        least = rule("Cnt.a") + 2 * rule("Cnt.c")
         if width < least:
             raise ValueError(f"width: {self.width} um is under {least / 1000} um, a contact in Activ")
         if not self.net:
@@ -56,13 +56,13 @@ class GuardRing:
         width = to_dbu(self.width)
         for box in self.ring_boxes():
             drawing.rect("Activ", *box)
-        metal_inset = (width - max(rule("Cnt_a"), rule("M1_a"))) // 2
-        metal_inset = min(metal_inset, rule("Cnt_c"))
+        metal_inset = (width - max(rule("Cnt.a"), rule("M1.a"))) // 2
+        metal_inset = min(metal_inset, rule("Cnt.c"))
         for box in self.ring_boxes(-metal_inset):
             drawing.rect("Metal1", *box)
 
         # contacts along the centre line, corners held by the bottom and top rows
-        size, space, edge = rule("Cnt_a"), rule("Cnt_b"), rule("Cnt_c")
+        size, space, edge = rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.c")
         bottom_y = y0 - width // 2
         top_y = y1 + width // 2
         left_x = x0 - width // 2
@@ -73,10 +73,10 @@ class GuardRing:
             contact_column(drawing, "Cont", x - x % 5, y0 + space // 2, y1 - space // 2, size, space, 0)
 
         if self.kind == "ptap":
-            grow = rule("pSD_c1") + 70
+            grow = rule("pSD.c1") + 70
             for box in self.ring_boxes(grow):
                 drawing.rect("pSD", *box)
         else:
-            grow = rule("NW_e") + 160
+            grow = rule("NW.e") + 160
             drawing.rect("NWell", x0 - width - grow, y0 - width - grow, x1 + width + grow, y1 + width + grow)
         return drawing
