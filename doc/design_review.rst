@@ -38,7 +38,7 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - Cases with the inner and the outer side of nested rings removed, a one-grid gap, and the ``guard_ring_segment_deleted`` fault.
      - yes
    * - 5
-     - A numpy DFT over the raw, unevenly spaced ngspice samples reads an ideal 5:7:5 staircase as about -25 dBc HD3.
+     - A numpy DFT over the raw, unevenly spaced ngspice samples reads an ideal 5:7:5 staircase as failing HD3 and HD5, and so fails good drivers.
      - serious
      - The DFT integrates over the real time points, over whole periods only.
      - A staircase on an uneven grid read to within 0.5 dB, and a 3.5-period window that must fail.
@@ -74,7 +74,7 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - The phase command at its nine points, and every tail probed in the ``fft`` bench.
      - no
    * - 11
-     - C_REF with a full ring of dummies takes 6,000 to 7,000 um2 against 3,500 um2 budgeted.
+     - C_REF with a full ring of dummy units takes far more area than its budget.
      - minor
      - Dummy units at both ends of every row only.
      - ``bias_tile.area_um2`` and a pytest of the ``CapacitorArray`` bounding box.
@@ -104,7 +104,7 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - Listed in ``signoff/pending`` under ``startup_time``.
      - no
    * - S3
-     - The PMOS outputs ``isrc0`` and ``isrc1`` were neither sized nor measured for matching, and an 8 um2 device misses 3% three sigma.
+     - The PMOS outputs ``isrc0`` and ``isrc1`` were neither sized nor measured for matching. An 8 um2 device passes 3% three sigma once its gm/Id is above about 9 /V (``three_sigma_pct`` of ``aalbiasprims.design.matching`` with the kit's PMOS coefficients), which a weakly inverted mirror reaches.
      - serious
      - ``source_mirror`` is sized from the kit's PMOS coefficients, 32 um2 per output. The ``mc`` bench will get an ``isrc0`` to ``isrc1`` figure held to the same limit.
      - ``test_mirror_outputs_are_sized_for_two_and_a_half_percent`` on ``source_mirror``. The figure is listed in ``signoff/pending`` under ``mismatch``.
