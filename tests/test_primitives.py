@@ -47,6 +47,11 @@ def test_device_array_refuses_a_bad_field(field, change):
         DeviceArray(**fields)
 
 
+def test_a_row_pattern_refuses_a_shared_gate():
+    with pytest.raises(ValueError, match="pattern"):
+        DeviceArray("bad", "nmos", 2.0, 1.0, core_pair.devices, "row")
+
+
 def test_a_row_with_two_gate_nets_is_refused():
     devices = (Device("a", "d", "g1", "VSS", 2), Device("b", "e", "g2", "VSS", 2))
     with pytest.raises(ValueError, match="devices"):

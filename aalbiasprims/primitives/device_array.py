@@ -120,6 +120,10 @@ class DeviceArray:
             raise ValueError(f"rows: {self.rows}")
         if self.dummies < 1:
             raise ValueError("dummies: every row needs at least one dummy at each end")
+        gates = [device.gate for device in self.devices]
+        if self.pattern == "row" and len(set(gates)) != len(gates):
+            raise ValueError("pattern: devices that share a gate are a matched group, drawn common_centroid "
+                             "or interdigitated")
         if not self.rail:
             object.__setattr__(self, "rail", "VSS" if self.kind == "nmos" else "VDD")
         if any(self.rail in (device.drain, device.gate) for device in self.devices):
