@@ -104,7 +104,7 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - Listed in ``signoff/pending`` under ``startup_time``.
      - no
    * - S3
-     - The PMOS outputs ``isrc0`` and ``isrc1`` were neither sized nor measured for matching. An 8 um2 device passes 3% three sigma once its gm/Id is above about 9 /V (``three_sigma_pct`` of ``aalbiasprims.design.matching`` with the kit's PMOS coefficients), which a weakly inverted mirror reaches.
+     - The PMOS outputs ``isrc0`` and ``isrc1`` were neither sized nor measured for matching. An 8 um2 device misses the 3% three-sigma row once its gm/Id is above about 9 /V (``three_sigma_pct`` of ``aalbiasprims.design.matching`` with the kit's PMOS coefficients), which a weakly inverted mirror reaches.
      - serious
      - ``source_mirror`` is sized from the kit's PMOS coefficients, 32 um2 per output. The ``mc`` bench will get an ``isrc0`` to ``isrc1`` figure held to the same limit.
      - ``test_mirror_outputs_are_sized_for_two_and_a_half_percent`` on ``source_mirror``. The figure is listed in ``signoff/pending`` under ``mismatch``.

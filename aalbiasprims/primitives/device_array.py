@@ -13,7 +13,7 @@ RING_WIDTH = 0.5
 
 @dataclass(frozen=True)
 class Pitches:
-    """Drawing dimensions in nm, each taken from the rule it serves plus a chosen margin."""
+    """Drawing dimensions in nm: rule-bound ones from their rules plus a margin, and chosen channel and ring gaps."""
 
     strip: int
     strip_metal: int
