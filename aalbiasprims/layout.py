@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .tech import LAYERS, rule
+from .tech import LAYERS, rule, snap
 
 
 @dataclass
@@ -14,12 +14,11 @@ class Pin:
 
 @dataclass
 class Drawing:
-    """Shapes of one cell in nm, by layer name, with its ports and subcells."""
+    """Shapes of one flat cell in nm, by layer name, with its ports."""
 
     name: str
     shapes: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
-    instances: list = field(default_factory=list)
 
     def rect(self, layer, x0, y0, x1, y1):
         if layer not in LAYERS:
@@ -35,9 +34,6 @@ class Drawing:
         self.rect(layer, *box)
         self.pins.append(Pin(name, layer, box))
 
-    def place(self, drawing, dx, dy):
-        self.instances.append((drawing, int(dx), int(dy)))
-
     def merge(self, other, dx=0, dy=0):
         for layer, boxes in other.shapes.items():
             for x0, y0, x1, y1 in boxes:
@@ -50,25 +46,17 @@ class Drawing:
         x0, y0, _, _ = self.bbox()
         moved = Drawing(self.name)
         moved.merge(self, -x0, -y0)
-        moved.instances = [(child, dx - x0, dy - y0) for child, dx, dy in self.instances]
         return moved
 
     def bbox(self):
         boxes = [box for layer_boxes in self.shapes.values() for box in layer_boxes]
-        for child, dx, dy in self.instances:
-            x0, y0, x1, y1 = child.bbox()
-            boxes.append((x0 + dx, y0 + dy, x1 + dx, y1 + dy))
         if not boxes:
             raise ValueError(f"{self.name} is empty")
         return (min(b[0] for b in boxes), min(b[1] for b in boxes),
                 max(b[2] for b in boxes), max(b[3] for b in boxes))
 
-    def to_cell(self, layout, made=None):
-        made = {} if made is None else made
-        if self.name in made:
-            return made[self.name]
+    def to_cell(self, layout):
         cell = layout.create_cell(self.name)
-        made[self.name] = cell
         for layer, boxes in self.shapes.items():
             index = layout.layer(*LAYERS[layer])
             region = db.Region([db.Box(*box) for box in boxes])
@@ -80,9 +68,6 @@ class Drawing:
             box = db.Box(*pin.box)
             cell.shapes(pin_layer).insert(box)
             cell.shapes(text_layer).insert(db.Text(pin.name, db.Trans(box.center().x, box.center().y)))
-        for child, dx, dy in self.instances:
-            child_cell = child.to_cell(layout, made)
-            cell.insert(db.CellInstArray(child_cell.cell_index(), db.Trans(dx, dy)))
         return cell
 
 
@@ -93,8 +78,7 @@ def cut_positions(layer, low, high, size, space, enclosure):
     if room < size:
         raise ValueError(f"no room for {layer} between {low} and {high}")
     count = (room - size) // pitch + 1
-    start = low + (high - low - (count - 1) * pitch - size) // 2
-    start -= start % 5
+    start = snap(low + (high - low - (count - 1) * pitch - size) // 2, down=True)
     return [start + index * pitch for index in range(count)]
 
 
@@ -108,11 +92,21 @@ def contact_row(drawing, layer, y_center, x0, x1, size, space, enclosure):
         drawing.rect(layer, left, y_center - size // 2, left + size, y_center + size // 2)
 
 
-def via1(drawing, x, y):
-    half = rule("V1.a") // 2
-    drawing.rect("Via1", x - half, y - half, x + half, y + half)
+VIA_RULES = {"Via1": ("V1.a", "V1.b"), "Via2": ("Vn.a", "Vn.b")}
 
 
-def via2(drawing, x, y):
-    half = rule("Vn.a") // 2
-    drawing.rect("Via2", x - half, y - half, x + half, y + half)
+def via(drawing, layer, x, y):
+    half = rule(VIA_RULES[layer][0]) // 2
+    drawing.rect(layer, x - half, y - half, x + half, y + half)
+
+
+def via_pair_offset(layer):
+    size, space = (rule(name) for name in VIA_RULES[layer])
+    return snap((size + space) // 2)
+
+
+def via_pair(drawing, layer, x, y):
+    """Two cuts side by side in x, centred on (x, y)."""
+    offset = via_pair_offset(layer)
+    for centre in (x - offset, x + offset):
+        via(drawing, layer, centre, y)

@@ -6,7 +6,11 @@ from functools import lru_cache
 from pathlib import Path
 
 DBU_UM = 0.001
-GRID = 5
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+RAILS = {"nmos": "VSS", "pmos": "VDD", "ptap": "VSS", "ntap": "VDD"}
+
+SI_PREFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 # layer name here: purpose in the kit's layer properties
 LAYER_PURPOSES = {
@@ -36,8 +40,8 @@ DRAWN_RULES = (
     "Act.a", "Act.b", "Gat.a", "Gat.b", "Gat.c",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "M1.a", "M1.b", "M1.c1",
-    "V1.a", "V1.c", "V1.c1",
-    "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d", "Vn.a",
+    "V1.a", "V1.b", "V1.c", "V1.c1",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d", "Mn.e", "Vn.a", "Vn.b", "Vn.c", "Vn.c1",
     "pSD.c", "pSD.c1", "NW.e",
 )
 
@@ -116,13 +120,48 @@ def rule(name):
     return int(round(rule_um(name) / DBU_UM))
 
 
-def snap(value):
-    """Round a length in nm up to the manufacturing grid."""
-    return -(-int(value) // GRID) * GRID
+def _parameter_um(key):
+    params = _tech_params()
+    if key not in params:
+        raise KeyError(f"{key} is not in {tech_json()}")
+    text = str(params[key]).strip()
+    scale = 1.0
+    if text and text[-1] in SI_PREFIXES:
+        text, scale = text[:-1], SI_PREFIXES[text[-1]] / 1e-6
+    try:
+        return float(text) * scale
+    except ValueError:
+        raise ValueError(f"{key} in {tech_json()} is not a length: {params[key]!r}") from None
+
+
+@lru_cache(maxsize=None)
+def grid():
+    """Manufacturing grid in database units."""
+    return int(round(_parameter_um("grid") / DBU_UM))
+
+
+def device_bounds(kind):
+    """Least and greatest finger width and length of a MOS kind, in nm."""
+    if kind not in MODELS:
+        raise KeyError(f"{kind} is not one of {', '.join(MODELS)}")
+    return tuple(int(round(_parameter_um(f"{kind}_{bound}") / DBU_UM))
+                 for bound in ("minW", "maxW", "minL", "maxL"))
+
+
+def default_rail(kind):
+    return RAILS[kind]
+
+
+def snap(value, down=False):
+    """A length in nm on the manufacturing grid, rounded up unless down is set."""
+    step = grid()
+    if down:
+        return int(value) // step * step
+    return -(-int(value) // step) * step
 
 
 def to_dbu(um, field="value"):
     value = int(round(um / DBU_UM))
-    if value % GRID or abs(value * DBU_UM - um) > 1e-9:
-        raise ValueError(f"{field}: {um} um is off the {GRID} nm grid")
+    if value % grid() or abs(value * DBU_UM - um) > 1e-9:
+        raise ValueError(f"{field}: {um} um is off the {grid()} nm grid")
     return value

@@ -76,8 +76,6 @@ def lef_text(drawing):
 def write_views(cell, build):
     build = Path(build)
     drawing = cell.drawing()
-    if drawing.instances:
-        raise ValueError(f"{cell.name}: the LEF writer takes flat cells only")
     spice = build / "spice" / f"{cell.name}.spice"
     lef = build / "lef" / f"{cell.name}.lef"
     spice.parent.mkdir(parents=True, exist_ok=True)

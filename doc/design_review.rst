@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated.
+The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, and R1 to R3 from a review of the landed foundation.
 
 .. list-table::
    :header-rows: 1
@@ -16,8 +16,8 @@ The plan of the library and the tile was reviewed before design work by reviewer
    * - 1
      - A matched array with every finger in one diffusion shorts devices that share no net, such as the two sources of the core pair. The clean tile would fail LVS.
      - serious
-     - A strip is shared only where its net is the same on both sides. Otherwise each unit is an island, and every row still ends in dummies, which the netlist lists.
-     - ``test_strips_share_diffusion_only_within_one_net``, ``test_core_pair_islands_separate_the_two_sources``, the label-per-net test on every cell, and ``signoff`` lvs on ``core_pair``.
+     - A strip is shared only where its net is the same on both sides. Every unit of a matched array sits in an island of one or two units on one source net, which ends in dummies, and the netlist lists every dummy.
+     - ``test_strips_share_diffusion_only_within_one_net`` (one source net to an island), the label-per-net test on every cell, and ``signoff`` lvs on ``core_pair``.
      - yes
    * - 2
      - Output devices of 16 um2 at the core's current density miss the 3% three-sigma mismatch row.
@@ -109,3 +109,57 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - ``source_mirror`` is sized from the kit's PMOS coefficients, 32 um2 per output. The ``mc`` bench will get an ``isrc0`` to ``isrc1`` figure held to the same limit.
      - ``test_mirror_outputs_are_sized_for_two_and_a_half_percent`` on ``source_mirror``. The figure is listed in ``signoff/pending`` under ``mismatch``.
      - in part
+   * - T1
+     - The extracted netlist drops the rsil model's contact-end resistance (``postsim=1``), and Magic adds about 15 Ohm per contact with no temperature coefficient, so a 0.5 um by 10 um unit reads 13% high at -40 C. A core resistor sized on schematic units takes the 7.41 uA low end of the probe to about 6.6 uA after extraction.
+     - serious
+     - ``resistor_ratio.py`` and the centring of the current use units as extracted, and long units keep the contacts' share small.
+     - The ``dc`` bench after extraction at -40 C, and a test of the unit model against ``signoff extract`` of one unit. Neither exists before the reference.
+     - no
+   * - T2
+     - With the probe's sizes, the output stage and the PMOS copy alone give the reference current about 1.4% sigma from mismatch, so a 1% row can't be met without gate area that the budget did not carry.
+     - serious
+     - The row ``iref_mismatch`` holds sigma over mean to 1.5%, with a budget for each stage (pair 0.8%, core PMOS mirror 0.5%, PMOS copy 0.4%, NMOS diode and output 0.6%) and 2300 um2 for the reference core.
+     - ``mc.iref_ua`` at 40 samples in CI and 300 samples at each review. Listed in ``signoff/pending`` under ``iref_mismatch``.
+     - no
+   * - T3
+     - The extracted netlist renumbers devices, so an ``fft`` bench that reads vds against vdss fails every run and crashes under the ``middle_weight_halved`` fault, which is no catch.
+     - serious
+     - ``fft`` reads only ports, a ``headroom`` bench reads node voltages by name after extraction, and vds against vdss is run on the schematic at the crossing corners.
+     - ``signoff run`` catching ``middle_weight_halved`` by ``spec:hd3``, and the headroom figures at every corner.
+     - no
+   * - T4
+     - The bottom plate of C_REF is Metal5, where the supply straps run, so C_REF placed over the DC arrays would short a strap or leave the cells below it without a supply.
+     - serious
+     - C_REF has an area of its own with its bottom plate on ``VSS``, and the straps keep clear of it.
+     - ``lvs`` and ``drc`` of the tile.
+     - no
+   * - T5
+     - ``.ic`` in a deck applies to every transient in it, so the ramp run would also start from the held-off state, and a final value taken at the end of a short run can hide a late start.
+     - minor
+     - The held-off run is an ngspice process of its own, and the ramp run lasts 12 us with its final value the mean of the last 1 us.
+     - The ``startup`` bench's tests with a late start and an overshoot.
+     - no
+   * - T6
+     - In a shared strip a finger's SA grows with its place, so an ABBA row gives A and B different sets of diffusion lengths.
+     - minor
+     - Each device of a group takes the same set of SA and SB per unit. Every unit of a matched array sits in an island of one unit, or of two units that mirror each other, ending in dummies at the array's pitch.
+     - The ``surroundings`` check on every cell, with a unit one place off and a dummy one grid step off in ``tests/test_check_surroundings.py`` (see R3).
+     - yes
+   * - R1
+     - ``centroids`` and ``guard_rings`` took the matched groups from the layout's connectivity alone, so a layout with no group passed both. With the gate bus of an array removed, ``centroids`` passed, and two MOS fingers with no ring passed ``guard_rings``.
+     - serious
+     - Every check takes the groups that it expects from the cell's SPICE view and fails when the layout lacks one or when the netlist has none. ``guard_rings`` fails an active MOS outside a ring, and ``lef_pins`` fails a cell with no pins.
+     - ``test_checks_miss_no_group_when_the_buses_are_gone`` on every cell, ``test_group_without_gate_labels_fails`` and ``test_cell_without_matched_group_fails`` for each check, ``test_fingers_without_a_ring_fail`` and ``test_cell_without_pins_fails``.
+     - yes
+   * - R2
+     - With the Metal1 and the contacts of one whole side of a ring removed, every own check, DRC and both LVS runs passed in all three cells, and with the ring's single Via1 to its trunk deleted, ``guard_rings`` passed.
+     - serious
+     - ``guard_rings`` requires Metal1 along each of the four sides with no more than 1 um between contacts under it, and a path in metal from the ring to a label of the group's bulk net. Every tie of a bus, track or ring to a trunk has two cuts in each via layer.
+     - ``test_side_without_metal_and_contacts_fails``, ``test_contact_gap_limit`` (995, 1000 and 1005 nm), ``test_ring_without_a_metal_path_to_its_rail_fails``, ``test_guard_rings_fails_a_cut_tie_or_a_bare_side`` on every cell, and ``test_every_tie_to_a_trunk_has_two_cuts_in_each_via_layer``.
+     - yes
+   * - R3
+     - In ``core_pair`` the islands were a dummy, two ``mb`` units, ``ma`` alone, two ``mb`` units and a dummy. The ``ma`` fingers had 0.38 um of diffusion on the source side and half of the ``mb`` fingers 1.76 um, and the end dummies sat 1.06 um of poly space from the first active gate against 0.38 um inside an island, as ``surroundings`` read them from the landed layout. A stress weighting of 1/(SA+L/2) + 1/(SB+L/2), worked by hand from those lengths, differed by about 1.5 times between the two devices, which the kit's models cannot show.
+     - serious
+     - Every unit of a matched array sits in an island of one unit, or of two units on one source, that ends in a dummy finger at the array's pitch. The ``surroundings`` check compares the sets per unit and the gate spacings.
+     - ``surroundings`` on every cell in ``tests/test_cells.py``, ``test_unit_one_place_off_fails``, ``test_dummy_one_grid_step_off_fails`` and ``test_every_device_of_a_group_has_the_same_surroundings_per_unit``.
+     - yes

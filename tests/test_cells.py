@@ -2,8 +2,9 @@ import pytest
 
 from aalbiasprims.cells import CELLS
 from aalbiasprims.checks import run
-from aalbiasprims.checks.extract import load, matched_groups
-from aalbiasprims.views import write_views
+from aalbiasprims.checks.extract import layout_groups, load
+from aalbiasprims.primitives.device_array import pitches
+from aalbiasprims.views import spice_text, write_gds, write_views
 
 
 @pytest.fixture(scope="session")
@@ -18,7 +19,7 @@ def gds(build, name):
     return build / "gds" / f"{name}.gds"
 
 
-@pytest.mark.parametrize("check", ["lef_pins", "centroids", "guard_rings", "klayout_lvs"])
+@pytest.mark.parametrize("check", ["lef_pins", "centroids", "guard_rings", "surroundings", "klayout_lvs"])
 @pytest.mark.parametrize("name", list(CELLS))
 def test_own_checks_pass_on_every_cell(build, check, name):
     assert run(check, [gds(build, name)]) == []
@@ -26,7 +27,7 @@ def test_own_checks_pass_on_every_cell(build, check, name):
 
 @pytest.mark.parametrize("name", list(CELLS))
 def test_no_diffusion_joins_two_nets(build, name):
-    (extraction,) = load(gds(build, name))
+    (extraction,), _ = load(gds(build, name))
     nets = {net for finger in extraction.fingers for net in (finger.gate, finger.source, finger.drain)}
     assert all("," not in net for net in nets), f"two labels on one net: {sorted(nets)}"
     assert nets == set(CELLS[name].ports)
@@ -34,6 +35,48 @@ def test_no_diffusion_joins_two_nets(build, name):
 
 @pytest.mark.parametrize("name", list(CELLS))
 def test_extracted_groups_are_the_named_ones(build, name):
-    (extraction,) = load(gds(build, name))
-    found = sorted(gate for _, gate in matched_groups(extraction.fingers))
-    assert found == list(CELLS[name].matched_groups)
+    (extraction,), failures = load(gds(build, name))
+    assert failures == []
+    drawn = sorted(gate for _, gate in layout_groups(extraction.fingers))
+    named = sorted(gate for _, gate in extraction.subckt.groups())
+    assert drawn == named == list(CELLS[name].matched_groups)
+
+
+def damaged(folder, cell, drop):
+    """Views of a cell with the shapes that drop picks removed from its drawing."""
+    drawing = cell.drawing()
+    for layer, boxes in drawing.shapes.items():
+        drawing.shapes[layer] = [box for box in boxes if not drop(layer, box, drawing)]
+    write_gds(drawing, folder / "gds" / f"{cell.name}.gds")
+    (folder / "spice").mkdir(parents=True, exist_ok=True)
+    (folder / "spice" / f"{cell.name}.spice").write_text(spice_text(cell))
+    return folder / "gds" / f"{cell.name}.gds"
+
+
+def bus(layer, box, drawing):
+    return layer == "Metal1" and box[3] - box[1] == pitches().bus_high - pitches().bus_low
+
+
+def ring_tie(layer, box, drawing):
+    return layer == "Via1" and box[1] == min(cut[1] for cut in drawing.shapes["Via1"])
+
+
+def ring_right_side(layer, box, drawing):
+    side = max(drawing.shapes["Metal1"], key=lambda metal: metal[0])
+    return layer in ("Metal1", "Cont") and box[0] >= side[0] and box[1] >= side[1] and box[3] <= side[3]
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_checks_miss_no_group_when_the_buses_are_gone(tmp_path, name):
+    gds = damaged(tmp_path, CELLS[name], bus)
+    for check in ("centroids", "surroundings", "guard_rings"):
+        failures = run(check, [gds])
+        group = CELLS[name].matched_groups[0]
+        assert any(f"group {group}: no fingers of" in failure for failure in failures), (check, failures)
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+@pytest.mark.parametrize("drop, says", [(ring_tie, "no metal path"), (ring_right_side, "right side")])
+def test_guard_rings_fails_a_cut_tie_or_a_bare_side(tmp_path, name, drop, says):
+    failures = run("guard_rings", [damaged(tmp_path, CELLS[name], drop)])
+    assert failures and all(says in failure for failure in failures), failures

@@ -1,4 +1,5 @@
-from cases import garbled, mos
+import pytest
+from cases import edit_netlist, garbled, mos
 
 from aalbiasprims.checks import run
 
@@ -10,6 +11,17 @@ def test_symmetric_pair_passes(tmp_path):
 def test_one_grid_step_off_fails(tmp_path):
     failures = run("centroids", [mos.pair(tmp_path, shift=5)])
     assert len(failures) == 1 and "group g" in failures[0] and "5.00 nm" in failures[0]
+
+
+# one of four equal fingers moved by 9 or 10 nm moves its device's centroid by 2.25 or 2.5 nm
+@pytest.mark.parametrize("shift, lift, offset", [(9, 0, None), (10, 0, "dx=-2.50"), (0, 9, None),
+                                                 (0, 10, "dy=-2.50")])
+def test_centroid_limit_is_half_a_grid_step(tmp_path, shift, lift, offset):
+    failures = run("centroids", [mos.quad(tmp_path, shift, lift)])
+    if offset is None:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and offset in failures[0] and "under 2.5 nm" in failures[0]
 
 
 def test_row_without_dummy_at_start_fails(tmp_path):
@@ -32,6 +44,31 @@ def test_subcell_is_checked(tmp_path):
     assert run("centroids", [mos.hierarchy(tmp_path / "even")]) == []
     failures = run("centroids", [mos.hierarchy(tmp_path / "odd", shift=5)])
     assert len(failures) == 1 and "cell pair" in failures[0]
+
+
+def test_group_without_gate_labels_fails(tmp_path):
+    failures = run("centroids", [mos.pair(tmp_path, gate_labels=False)])
+    assert len(failures) == 1 and "group g: no fingers of" in failures[0]
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_finger_count_other_than_the_netlist_fails(tmp_path, count):
+    gds = mos.pair(tmp_path)
+    edit_netlist(gds, "m=4", f"m={count}")
+    failures = run("centroids", [gds])
+    assert len(failures) == 1 and f"4 fingers in the layout and {count} in the netlist" in failures[0]
+
+
+def test_parallel_lines_add_up(tmp_path):
+    gds = mos.pair(tmp_path)
+    path = edit_netlist(gds, "m=4", "m=3")
+    path.write_text(path.read_text().replace(".ends", "XMextra db g sb VSS sg13_lv_nmos w=2u l=0.3u m=1\n.ends"))
+    assert run("centroids", [gds]) == []
+
+
+def test_cell_without_matched_group_fails(tmp_path):
+    failures = run("centroids", [mos.loose(tmp_path)])
+    assert any("no matched group" in failure for failure in failures)
 
 
 def test_unreadable_layouts_fail(tmp_path):

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from cases import mos
+from cases import mos, spice_path
 
 from aalbiasprims.checks import run
 
@@ -17,6 +17,21 @@ def test_pass_and_fail_exit_codes(tmp_path):
     assert command("centroids", mos.pair(tmp_path / "even")).returncode == 0
     result = command("centroids", mos.pair(tmp_path / "odd", shift=5))
     assert result.returncode == 1 and "group g" in result.stdout
+
+
+@pytest.mark.parametrize("check", ["centroids", "guard_rings", "surroundings"])
+def test_netlist_option(tmp_path, check):
+    gds = mos.pair(tmp_path)
+    netlist = spice_path(gds).rename(tmp_path / "pair.cir")
+    assert command(check, gds).returncode == 1
+    result = command(check, gds, "--netlist", netlist)
+    assert result.returncode == 0 and result.stdout == f"{check}: pass\n"
+
+
+def test_options_of_other_checks_are_refused(tmp_path):
+    gds = mos.pair(tmp_path)
+    assert command("lef_pins", gds, "--netlist", spice_path(gds)).returncode == 2
+    assert command("centroids", gds, "--timeout", "5").returncode == 2
 
 
 def test_unknown_check(tmp_path):

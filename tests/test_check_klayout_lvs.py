@@ -48,3 +48,30 @@ def test_cdl_takes_mos_as_m_lines_and_drops_shorted_dummies():
 def test_cdl_refuses_a_garbled_mos_line():
     with pytest.raises(CheckError, match="line 2"):
         klayout_lvs.cdl_text(".subckt cell d g\nXM1 d g sg13_lv_nmos w=2u l=1u\n.ends\n")
+
+
+def fake_lvs(tmp_path, monkeypatch, body):
+    script = tmp_path / "fake_run_lvs.py"
+    script.write_text(body)
+    monkeypatch.setattr(klayout_lvs, "script", lambda: script)
+
+
+def test_stale_verdict_is_not_read(tmp_path, monkeypatch):
+    gds = lvs.draw(tmp_path)
+    lvs.netlist(tmp_path)
+    run_dir = tmp_path / "runs" / "nfet"
+    run_dir.mkdir(parents=True)
+    (run_dir / "nfet.log").write_text(klayout_lvs.MATCH + "\n")
+    fake_lvs(tmp_path, monkeypatch, "print('done')\n")
+    failures = run("klayout_lvs", [gds], run_dir=tmp_path / "runs")
+    assert len(failures) == 1 and "no verdict" in failures[0]
+    assert not (run_dir / "nfet.log").exists()
+
+
+def test_failed_run_quotes_its_error_line(tmp_path, monkeypatch):
+    gds = lvs.draw(tmp_path)
+    lvs.netlist(tmp_path)
+    fake_lvs(tmp_path, monkeypatch, "import sys\nprint('reading layout')\nprint('ERROR : layer map is broken')\n"
+                                    "print('summary follows')\nprint('bye')\nsys.exit(3)\n")
+    failures = run("klayout_lvs", [gds], run_dir=tmp_path / "runs")
+    assert len(failures) == 1 and "exited with 3 (ERROR : layer map is broken)" in failures[0]

@@ -66,3 +66,10 @@ def test_garbled_lef_fails(tmp_path):
 
 def test_missing_gds_fails(tmp_path):
     assert run("lef_pins", [tmp_path / "gds" / "pins.gds"]) != []
+
+
+def test_cell_without_pins_fails(tmp_path):
+    gds = pins.draw(tmp_path, {})
+    pins.lef(tmp_path, {})
+    failures = run("lef_pins", [gds])
+    assert len(failures) == 1 and "has no pins" in failures[0]

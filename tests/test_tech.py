@@ -1,15 +1,31 @@
+import json
+import shutil
+
 import pytest
 
 from aalbiasprims import tech
 
+CACHED = (tech._tech_params, tech._kit_layers, tech.grid)
+
 
 @pytest.fixture
 def fresh_kit():
-    tech._tech_params.cache_clear()
-    tech._kit_layers.cache_clear()
+    for function in CACHED:
+        function.cache_clear()
     yield
-    tech._tech_params.cache_clear()
-    tech._kit_layers.cache_clear()
+    for function in CACHED:
+        function.cache_clear()
+
+
+def altered_kit(folder, monkeypatch, **changes):
+    """A copy of the kit's tech file, with some parameters changed, under a PDK_ROOT of its own."""
+    source = tech.tech_json()
+    target = folder / "ihp-sg13g2" / source.relative_to(tech.kit_root())
+    target.parent.mkdir(parents=True)
+    data = json.loads(source.read_text())
+    data["techParams"].update(changes)
+    target.write_text(json.dumps(data))
+    monkeypatch.setenv("PDK_ROOT", str(folder))
 
 
 def test_rules_and_layers_come_from_the_kit():
@@ -41,3 +57,34 @@ def test_off_grid_lengths_are_refused():
     assert tech.to_dbu(0.135) == 135
     with pytest.raises(ValueError, match="width"):
         tech.to_dbu(0.1352, "width")
+
+
+def test_grid_and_device_bounds_come_from_the_kit():
+    assert tech.grid() == 5
+    assert tech.device_bounds("nmos") == (150, 10000, 130, 10000)
+    assert tech.device_bounds("pmos") == (150, 10000, 130, 10000)
+
+
+def test_a_changed_kit_changes_grid_and_bounds(fresh_kit, monkeypatch, tmp_path):
+    altered_kit(tmp_path, monkeypatch, grid=0.01, nmos_maxW="5u", pmos_minL="150n")
+    assert tech.grid() == 10
+    assert tech.snap(11) == 20 and tech.snap(19, down=True) == 10
+    assert tech.device_bounds("nmos")[1] == 5000
+    assert tech.device_bounds("pmos")[2] == 150
+    with pytest.raises(ValueError, match="grid"):
+        tech.to_dbu(0.135)
+
+
+def test_a_garbled_or_missing_kit_value_fails(fresh_kit, monkeypatch, tmp_path):
+    altered_kit(tmp_path, monkeypatch, nmos_maxW="ten", grid=None)
+    with pytest.raises(ValueError, match="nmos_maxW"):
+        tech.device_bounds("nmos")
+    with pytest.raises(ValueError, match="grid"):
+        tech.grid()
+    with pytest.raises(KeyError, match="nokit"):
+        tech.device_bounds("nokit")
+
+
+def test_snap_rounds_to_the_grid_both_ways():
+    assert [tech.snap(value) for value in (0, 1, 5, 6)] == [0, 5, 5, 10]
+    assert [tech.snap(value, down=True) for value in (0, 4, 5, 9, -1)] == [0, 0, 5, 5, -5]

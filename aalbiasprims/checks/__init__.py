@@ -1,11 +1,15 @@
-from aalbiasprims.checks import centroids, guard_rings, klayout_lvs, lef_pins
+from aalbiasprims.checks import centroids, guard_rings, klayout_lvs, lef_pins, surroundings
 
 CHECKS = {
     "lef_pins": lef_pins.check,
     "centroids": centroids.check,
     "guard_rings": guard_rings.check,
+    "surroundings": surroundings.check,
     "klayout_lvs": klayout_lvs.check,
 }
+
+# checks that compare the layout with its SPICE view
+READ_NETLIST = ("centroids", "guard_rings", "surroundings", "klayout_lvs")
 
 
 def run(name, paths, **options):

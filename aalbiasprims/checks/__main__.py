@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from aalbiasprims.checks import CHECKS, run
+from aalbiasprims.checks import CHECKS, READ_NETLIST, run
 
 
 def main(argv=None):
@@ -9,15 +9,18 @@ def main(argv=None):
                                      description="Run one layout check on GDS files.")
     parser.add_argument("name", choices=sorted(CHECKS), metavar="NAME", help=", ".join(sorted(CHECKS)))
     parser.add_argument("paths", nargs="+", metavar="FILE", help="GDS files (lef_pins also takes one LEF)")
-    parser.add_argument("--netlist", help="SPICE netlist for klayout_lvs, default ../spice/CELL.spice")
+    parser.add_argument("--netlist", help=f"SPICE netlist for one GDS, read by {', '.join(READ_NETLIST)}; "
+                                          "default ../spice/CELL.spice from each GDS")
     parser.add_argument("--run-dir", help="keep the klayout_lvs runs in this folder")
     parser.add_argument("--timeout", type=float, help="klayout_lvs time limit in seconds")
     arguments = parser.parse_args(argv)
 
+    if arguments.netlist is not None and arguments.name not in READ_NETLIST:
+        parser.error(f"--netlist applies to {', '.join(READ_NETLIST)} only")
+    if (arguments.run_dir is not None or arguments.timeout is not None) and arguments.name != "klayout_lvs":
+        parser.error("--run-dir and --timeout apply to klayout_lvs only")
     options = {key: value for key, value in (("netlist", arguments.netlist), ("run_dir", arguments.run_dir),
                                                ("timeout", arguments.timeout)) if value is not None}
-    if options and arguments.name != "klayout_lvs":
-        parser.error("--netlist, --run-dir and --timeout apply to klayout_lvs only")
 
     failures = run(arguments.name, arguments.paths, **options)
     for failure in failures:

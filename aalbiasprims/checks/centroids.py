@@ -1,10 +1,8 @@
 from itertools import combinations
 
-from aalbiasprims.checks.extract import device_name, load, matched_groups
-from aalbiasprims.checks.layout import per_file
-from aalbiasprims.tech import GRID
-
-TOLERANCE = GRID / 2
+from aalbiasprims.checks.extract import check_files, matched_groups
+from aalbiasprims.checks.netlist import device_name
+from aalbiasprims.tech import grid
 
 
 def ring_moments(points):
@@ -42,37 +40,60 @@ def centroid(fingers):
 
 
 def rows(fingers):
-    by_row = {}
-    for finger in fingers:
+    """Fingers in rows of overlapping y ranges, each row left to right, keyed by its y range."""
+    spans = []
+    for finger in sorted(fingers, key=lambda finger: finger.polygon.bbox().bottom):
         box = finger.polygon.bbox()
-        by_row.setdefault((box.bottom, box.top), []).append(finger)
-    return {key: sorted(row, key=lambda finger: finger.polygon.bbox().left) for key, row in sorted(by_row.items())}
+        if spans and box.bottom < spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], box.top)
+            spans[-1][2].append(finger)
+        else:
+            spans.append([box.bottom, box.top, [finger]])
+    return {(bottom, top): sorted(row, key=lambda finger: finger.polygon.bbox().left)
+            for bottom, top, row in spans}
 
 
-def check_cell(extraction):
+def check_group(extraction, kind, gate, group):
+    name = f"cell {extraction.cell}: {kind} group {gate}"
     failures = []
-    cell = extraction.cell
+    for device, fingers in group.items():
+        expected = extraction.subckt.fingers[device]
+        if len(fingers) != expected:
+            failures.append(f"{name}: {device_name(device)} has {len(fingers)} fingers in the layout "
+                            f"and {expected} in the netlist")
 
-    for (kind, gate), group in matched_groups(extraction.fingers).items():
-        centers = {device: centroid(fingers) for device, fingers in group.items()}
-        offsets = {(first, second): (centers[second][0] - centers[first][0], centers[second][1] - centers[first][1])
-                   for first, second in combinations(centers, 2)}
-        (first, second), (dx, dy) = max(offsets.items(), key=lambda item: max(map(abs, item[1])))
-        if abs(dx) >= TOLERANCE or abs(dy) >= TOLERANCE:
-            failures.append(f"cell {cell}: {kind} group {gate}: centroid of {device_name(second)} is off "
-                            f"by dx={dx:.2f} nm, dy={dy:.2f} nm from {device_name(first)}")
-
-    for (bottom, top), row in rows(extraction.fingers).items():
-        for end, finger in (("start", row[0]), ("end", row[-1])):
-            if not finger.dummy:
-                box = finger.polygon.bbox()
-                failures.append(f"cell {cell}: row y={bottom}..{top} has no dummy at its {end} "
-                                f"(gate at x={box.left}..{box.right} of {device_name(finger.device)})")
+    # half a grid step, so any offset a drawing on the grid can make fails
+    tolerance = grid() / 2
+    centers = {device: centroid(fingers) for device, fingers in group.items()}
+    offsets = {(first, second): (centers[second][0] - centers[first][0], centers[second][1] - centers[first][1])
+               for first, second in combinations(centers, 2)}
+    (first, second), (dx, dy) = max(offsets.items(), key=lambda item: max(map(abs, item[1])))
+    if abs(dx) >= tolerance or abs(dy) >= tolerance:
+        failures.append(f"{name}: centroid of {device_name(second)} is off by dx={dx:.2f} nm, dy={dy:.2f} nm "
+                        f"from {device_name(first)}, the limit is under {tolerance:g} nm")
     return failures
 
 
-def check(paths):
-    def check_file(path):
-        return [failure for extraction in load(path) for failure in check_cell(extraction)]
+def check_cells(extractions):
+    failures = []
+    judged = 0
+    for extraction in extractions:
+        groups, missing = matched_groups(extraction)
+        failures += missing
+        judged += len(groups) + len(missing)
+        for (kind, gate), group in groups.items():
+            failures += check_group(extraction, kind, gate, group)
 
-    return per_file(paths, check_file)
+        for (bottom, top), row in rows(extraction.fingers).items():
+            for end, finger in (("start", row[0]), ("end", row[-1])):
+                if not finger.dummy:
+                    box = finger.polygon.bbox()
+                    failures.append(f"cell {extraction.cell}: row y={bottom}..{top} has no dummy at its {end} "
+                                    f"(gate at x={box.left}..{box.right} of {device_name(finger.device)})")
+    if not judged:
+        failures.append("no matched group in the netlist of any cell that draws MOS gates")
+    return failures
+
+
+def check(paths, netlist=None):
+    return check_files(paths, check_cells, netlist)

@@ -2,10 +2,15 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from aalbiasprims.checks import netlist as spice
 from aalbiasprims.checks.layout import CheckError, layer, read_gds, region
+from aalbiasprims.checks.netlist import device_name
 from aalbiasprims.tech import METALS
 
 MOS = db.DeviceClassMOS4Transistor
+
+# the layers a rail tie may run on, bottom up
+METAL_PATH = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
 
 @dataclass
@@ -18,7 +23,7 @@ class Finger:
 
     @property
     def dummy(self):
-        return self.gate == self.source == self.drain
+        return self.source == self.drain
 
     @property
     def device(self):
@@ -31,13 +36,17 @@ class Extraction:
     fingers: list
     activ: db.Region
     taps: dict
-    cont: db.Region
-    metal1: db.Region
+    conductors: dict
+    labels: dict
+    subckt: spice.Subckt = None
 
+    @property
+    def cont(self):
+        return self.conductors["Cont"]
 
-def device_name(device):
-    kind, gate, (first, second) = device
-    return f"{kind} ({gate}; {first}, {second})"
+    @property
+    def metal1(self):
+        return self.conductors["Metal1"]
 
 
 def draws_gates(layout, cell):
@@ -93,12 +102,15 @@ def extract(layout, cell):
     database.connect(nwell, ntap)
 
     # only the cell's own labels name its nets
+    labels = {}
     for name, metal in zip(METALS, metals):
         shapes = cell.begin_shapes_rec(layer(layout, name + ".text"))
         shapes.max_depth = 0
-        labels = db.Texts(shapes)
-        database.register(labels, name + ".label")
-        database.connect(metal, labels)
+        # a copy, as for the regions, since the checks read the labels after the layout is gone
+        labels[name] = db.Texts()
+        labels[name].insert(db.Texts(shapes))
+        database.register(labels[name], name + ".label")
+        database.connect(metal, labels[name])
 
     database.extract_netlist()
 
@@ -118,19 +130,41 @@ def extract(layout, cell):
             raise CheckError(f"cell {cell.name}: gate of device {device.expanded_name()} is not one polygon")
         fingers.append(Finger(device.device_class().name, polygons[0], *(net.expanded_name() for net in nets)))
 
+    conductors = dict(zip(METAL_PATH, (cont, metals[0], vias[0], metals[1], vias[1], metals[2])))
     return Extraction(cell.name, fingers, activ.merged(), {"nmos": ptap.merged(), "pmos": ntap.merged()},
-                      cont, metals[0])
+                      conductors, labels)
 
 
-def load(path):
+def load(path, netlist=None):
+    """Extract every cell of a GDS that draws MOS gates, each with the subckt of its name.
+
+    Returns the extractions and the failures of pairing cells with subckts. The netlist
+    defaults to the cell's SPICE view beside the GDS.
+    """
     layout = read_gds(path)
     extractions = [extract(layout, cell) for cell in layout.each_cell() if draws_gates(layout, cell)]
     if not extractions:
         raise CheckError("no MOS gates in the layout")
-    return extractions
+
+    netlist = netlist or spice.netlist_path(path)
+    subckts = spice.read(netlist)
+    failures = []
+    for extraction in extractions:
+        extraction.subckt = subckts.get(extraction.cell)
+        if extraction.subckt is None:
+            failures.append(f"cell {extraction.cell} draws MOS gates and {netlist} has no subckt {extraction.cell}")
+
+    drawn = {extraction.cell for extraction in extractions}
+    for name, subckt in subckts.items():
+        groups = subckt.groups()
+        if groups and name not in drawn:
+            gates = ", ".join(f"{kind} {gate}" for kind, gate in sorted(groups))
+            failures.append(f"subckt {name} has matched groups ({gates}) and no layout cell {name} draws them")
+    return extractions, failures
 
 
-def matched_groups(fingers):
+def layout_groups(fingers):
+    """Matched groups as the layout alone shows them, by (kind, gate)."""
     devices = {}
     for finger in fingers:
         if not finger.dummy:
@@ -140,3 +174,64 @@ def matched_groups(fingers):
         kind, gate, _ = device
         groups.setdefault((kind, gate), {})[device] = members
     return {key: group for key, group in groups.items() if len(group) > 1}
+
+
+def matched_groups(extraction):
+    """The matched groups of the cell's subckt, each a dict of device to its fingers in the layout.
+
+    Returns the groups found and a failure for every group with a device the layout lacks.
+    """
+    if extraction.subckt is None:
+        return {}, []
+    by_device = {}
+    for finger in extraction.fingers:
+        if not finger.dummy:
+            by_device.setdefault(finger.device, []).append(finger)
+    groups, failures = {}, []
+    for (kind, gate), devices in sorted(extraction.subckt.groups().items()):
+        missing = sorted(device for device in devices if device not in by_device)
+        if missing:
+            failures.append(f"cell {extraction.cell}: {kind} group {gate}: no fingers of "
+                            f"{', '.join(map(device_name, missing))} in the layout")
+        else:
+            groups[(kind, gate)] = {device: by_device[device] for device in sorted(devices)}
+    return groups, failures
+
+
+def reached_labels(extraction, seed):
+    """Names of the cell's labels that a metal path from the seed region reaches."""
+    layers = [seed] + [extraction.conductors[name].merged() for name in METAL_PATH]
+    reached = [seed] + [db.Region() for _ in METAL_PATH]
+    grown = True
+    while grown:
+        grown = False
+        for index in range(1, len(layers)):
+            touched = layers[index].interacting(reached[index - 1])
+            if index + 1 < len(layers):
+                touched += layers[index].interacting(reached[index + 1])
+            if not (touched - reached[index]).is_empty():
+                reached[index] = (reached[index] + touched).merged()
+                grown = True
+    names = set()
+    for metal in METALS:
+        for text in extraction.labels[metal].interacting(reached[METAL_PATH.index(metal) + 1]).each():
+            names.add(text.string)
+    return names
+
+
+def check_files(paths, check_cells, netlist=None):
+    """Run a check on every GDS, with the netlist beside it or the one given for a single GDS."""
+    paths = [str(path) for path in paths]
+    if not paths:
+        return ["no GDS file given"]
+    if netlist is not None and len(paths) > 1:
+        return ["give one GDS with an explicit netlist"]
+    failures = []
+    for path in paths:
+        try:
+            extractions, found = load(path, netlist)
+            found += check_cells(extractions)
+        except CheckError as error:
+            found = [str(error)]
+        failures += [f"{path}: {message}" for message in found]
+    return failures

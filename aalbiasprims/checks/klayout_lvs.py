@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -9,17 +10,14 @@ from pathlib import Path
 import klayout.db as db
 
 from aalbiasprims.checks.layout import CheckError, read_gds, top_cell
+from aalbiasprims.checks.netlist import MOS_MODELS, is_mos_line, netlist_path
 from aalbiasprims.tech import kit_root
 
 TIMEOUT = 600
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-
-
-def netlist_path(gds):
-    gds = Path(gds)
-    return gds.parent.parent / "spice" / (gds.stem + ".spice")
+ERROR_WORDS = ("ERROR", "Error")
+COLOUR = re.compile(r"\x1b\[[0-9;]*m")
 
 
 def cdl_text(spice):
@@ -31,7 +29,7 @@ def cdl_text(spice):
     lines = []
     for number, line in enumerate(spice.splitlines(), 1):
         words = line.split()
-        if words and words[0][0] in "Xx" and any(word.lower() in MOS_MODELS for word in words):
+        if words and words[0][0] in "Xx" and is_mos_line(words):
             if len(words) < 6 or words[5].lower() not in MOS_MODELS:
                 raise CheckError(f"line {number} is not a MOS line of four nets and a model: {line.strip()}")
             if len(set(words[1:5])) == 1:
@@ -74,6 +72,18 @@ def mismatches(report, limit=5):
     return found[:limit]
 
 
+def error_line(*texts):
+    """The first line that reads as an error, else the last line of the first text with any."""
+    for text in texts:
+        for line in text.splitlines():
+            if any(word in line for word in ERROR_WORDS):
+                return COLOUR.sub("", line).strip()
+    for text in texts:
+        if text.strip():
+            return COLOUR.sub("", text.strip().splitlines()[-1]).strip()
+    return "no output"
+
+
 def run_lvs(gds, netlist, run_dir, timeout):
     gds = Path(gds)
     layout = read_gds(gds)
@@ -86,6 +96,13 @@ def run_lvs(gds, netlist, run_dir, timeout):
     cdl.write_text(cdl_text(Path(netlist).read_text(errors="replace")))
     if shutil.which("klayout") is None:
         raise CheckError("klayout is not on PATH")
+
+    # a verdict left by an earlier run must never be read as this one's
+    stem = gds.name.split(".")[0]
+    log = Path(run_dir) / f"{stem}.log"
+    report = Path(run_dir) / f"{stem}.lvsdb"
+    for stale in (log, report, Path(run_dir) / f"{stem}_extracted.cir"):
+        stale.unlink(missing_ok=True)
 
     command = [os.environ.get("PYTHON_EXE") or sys.executable, str(script()), f"--layout={gds.resolve()}",
                f"--netlist={cdl.resolve()}", f"--topcell={cell.name}", f"--run_dir={run_dir}"]
@@ -103,17 +120,14 @@ def run_lvs(gds, netlist, run_dir, timeout):
         raise CheckError(f"LVS timed out after {timeout} s (run dir {run_dir})") from None
 
     # run_lvs.py exits 0 on a mismatch too, so the verdict is taken from the log of the rule deck
-    stem = gds.name.split(".")[0]
-    log = Path(run_dir) / f"{stem}.log"
     text = log.read_text(errors="replace") if log.is_file() else ""
     if process.returncode != 0:
-        last = output.strip().splitlines()[-1:] or ["no output"]
-        raise CheckError(f"LVS exited with {process.returncode} ({last[0].strip()}) in {run_dir}")
+        raise CheckError(f"LVS exited with {process.returncode} ({error_line(output or '', text)}) in {run_dir}")
     if MATCH in text and MISMATCH not in text:
         return []
     if MISMATCH not in text:
         raise CheckError(f"LVS gave no verdict in {log}")
-    details = mismatches(Path(run_dir) / f"{stem}.lvsdb")
+    details = mismatches(report)
     return [f"netlists don't match ({'; '.join(details) or 'see log'}), log {log}"]
 
 

@@ -49,15 +49,3 @@ def region(layout, cell, name, depth=None):
     copy = db.Region()
     copy.insert(shapes)
     return copy
-
-
-def per_file(paths, check_file):
-    if not paths:
-        return ["no GDS file given"]
-    failures = []
-    for path in paths:
-        try:
-            failures += [f"{path}: {message}" for message in check_file(path)]
-        except CheckError as error:
-            failures.append(f"{path}: {error}")
-    return failures

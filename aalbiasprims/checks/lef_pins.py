@@ -177,6 +177,8 @@ def check_file(gds, lef=None):
         raise CheckError(f"LEF {lef} unreadable ({error})") from None
     lef_pins = to_database(parse_lef(text, cell.name), layout.dbu)
     layout_pins, failures = gds_pins(layout, cell)
+    if not lef_pins and not layout_pins and not failures:
+        raise CheckError(f"cell {cell.name} has no pins, neither in the LEF nor in the GDS")
 
     for name in sorted(set(lef_pins) | set(layout_pins)):
         unknown = {metal for metal, _ in lef_pins.get(name, ())} - set(METALS)

@@ -1,10 +1,8 @@
 import math
 import re
 
-from ..tech import kit_root
+from ..tech import MODELS, kit_root
 from . import ngspice
-
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
 def mismatch_file():

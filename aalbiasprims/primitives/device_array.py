@@ -1,19 +1,17 @@
+import math
 from dataclasses import dataclass
 from functools import lru_cache
 
-from ..layout import Drawing, contact_column, via1, via2
-from ..tech import rule, rule_um, snap, to_dbu
+from ..layout import Drawing, contact_column, via, via_pair, via_pair_offset
+from ..tech import MODELS, default_rail, device_bounds, rule, rule_um, snap, to_dbu
+from . import fields
 from .guard_ring import GuardRing
-
-PATTERNS = ("common_centroid", "interdigitated", "row")
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-
-RING_WIDTH = 0.5
+from .patterns import MATCHED, PATTERNS, place
 
 
 @dataclass(frozen=True)
 class Pitches:
-    """Drawing dimensions in nm: rule-bound ones from their rules plus a margin, and chosen channel and ring gaps."""
+    """Drawing dimensions in nm, each from the rules that bind it or a chosen value named here."""
 
     strip: int
     strip_metal: int
@@ -29,11 +27,22 @@ class Pitches:
     bus_low: int
     bus_high: int
     row_gap: int
+    pad_half_width: int
+    pad_half_height: int
+    cut_reach: int
     channel_gap: int
     trunk_width: int
     trunk_pitch: int
     trunk_least: int
     ring_gap: int
+    ring_width: int
+
+
+# chosen, not bound by a rule: room beside the last strip for the trunks' via pads,
+# and the space from the array to its guard ring
+CHANNEL_GAP = 700
+RING_GAP = 800
+RING_WIDTH = 500
 
 
 @lru_cache(maxsize=None)
@@ -42,16 +51,23 @@ def pitches():
     strip_metal = max(rule("V1.a") + 2 * rule("V1.c"), contact, rule("M1.a"))
     strip_inset = rule("Cnt.c") - rule("M1.c1")
     track_width = max(rule("V1.a") + 2 * rule("Mn.c"), rule("Mn.a"))
-    head_contact = snap(max(rule("Cnt.e"), rule("M1.b") + rule("M1.c1") - strip_inset) + 10)
+    head_contact = snap(max(rule("Cnt.e"), rule("M1.b") + rule("M1.c1") - strip_inset))
     head_reach = head_contact + contact + rule("Cnt.d")
-    trunk_width = 300
+
+    # a tie is two cuts side by side, with Metal2 end caps beyond them and Metal3 around them
+    cut_reach = via_pair_offset("Via2") + rule("Vn.a") // 2
+    pad_half_width = cut_reach + max(rule("Vn.c1"), rule("V1.c1"))
+    pad_area_height = math.ceil(rule_um("Mn.d") * 1e6 / (2 * pad_half_width))
+    pad_half_height = snap(math.ceil(max(rule("Mn.a"), rule("V1.a") + 2 * rule("Vn.c"), pad_area_height) / 2))
+    trunk_width = snap(2 * (cut_reach + rule("Mn.c")))
+    trunk_pitch = snap(max(trunk_width + rule("Mn.e"), 2 * pad_half_width + rule("Mn.b")))
     return Pitches(
         strip=2 * rule("Cnt.f") + contact,
         strip_metal=strip_metal,
         strip_inset=strip_inset,
-        island_gap=snap(rule("Act.b") + 90),
+        island_gap=rule("Act.b"),
         track_width=track_width,
-        track_pitch=snap(track_width + rule("Mn.b") + 50),
+        track_pitch=snap(track_width + rule("Mn.b")),
         track_edge=strip_inset + rule("V1.c1") + rule("V1.a") // 2,
         head_width=contact + 2 * rule("Cnt.d"),
         head_start=head_contact - rule("Cnt.d"),
@@ -59,12 +75,16 @@ def pitches():
         head_reach=head_reach,
         bus_low=head_contact - rule("M1.c1"),
         bus_high=head_contact + contact + rule("M1.c1"),
-        row_gap=snap(max(rule("Gat.b"), rule("M1.b")) + 220),
-        channel_gap=700,
+        row_gap=max(rule("Gat.b"), rule("M1.b"), rule("Mn.b")),
+        pad_half_width=pad_half_width,
+        pad_half_height=pad_half_height,
+        cut_reach=cut_reach,
+        channel_gap=CHANNEL_GAP,
         trunk_width=trunk_width,
-        trunk_pitch=trunk_width + 400,
-        trunk_least=snap(rule_um("Mn.d") * 1e6 / trunk_width) + 120,
-        ring_gap=800,
+        trunk_pitch=trunk_pitch,
+        trunk_least=snap(math.ceil(rule_um("Mn.d") * 1e6 / trunk_width)),
+        ring_gap=RING_GAP,
+        ring_width=RING_WIDTH,
     )
 
 
@@ -76,14 +96,22 @@ class Device:
     source: str
     units: int
 
+    def __post_init__(self):
+        for field in ("name", "drain", "gate", "source"):
+            fields.name(getattr(self, field), field)
+        fields.whole(self.units, "units")
+        if self.drain == self.source:
+            raise ValueError(f"source: device {self.name} has its drain and source on {self.source}")
+
 
 @dataclass(frozen=True)
 class DeviceArray:
-    """MOS fingers of several devices in rows, with dummies at both ends of every row.
+    """MOS fingers of several devices in rows of diffusion islands.
 
-    A unit is two fingers around a shared drain. Neighbouring units share a source strip
-    only where their source nets agree, and each unit gets an island of its own otherwise.
-    Every row carries one gate net; dummies tie gate, source and drain to the rail.
+    A unit is two fingers around a shared drain. Each island holds island_units units on one
+    source net, in the matched patterns, or the longest run of units on one source, in the row
+    pattern, and ends in dummy fingers at the array's pitch. A dummy's gate is tied to the rail
+    and its diffusion to the island's source. Every row carries one gate net.
     """
 
     name: str
@@ -94,46 +122,44 @@ class DeviceArray:
     pattern: str = "common_centroid"
     rows: int = 1
     dummies: int = 1
+    island_units: int = 1
     rail: str = ""
 
     def __post_init__(self):
-        pitch = pitches()
-        if self.kind not in MODELS:
-            raise ValueError(f"kind: {self.kind!r} is not nmos or pmos")
-        width = to_dbu(self.finger_width, "finger_width")
-        length = to_dbu(self.finger_length, "finger_length")
-        if not rule("Act.a") <= width <= 10000:
-            raise ValueError(f"finger_width: {self.finger_width} um is outside 0.15 um to 10 um")
-        if not rule("Gat.a") <= length <= 10000:
-            raise ValueError(f"finger_length: {self.finger_length} um is outside 0.13 um to 10 um")
-        if self.pattern not in PATTERNS:
-            raise ValueError(f"pattern: {self.pattern!r} is not one of {', '.join(PATTERNS)}")
-        if not self.devices:
-            raise ValueError("devices: none given")
+        fields.name(self.name, "name")
+        fields.choice(self.kind, "kind", tuple(MODELS))
+        least_width, most_width, least_length, most_length = device_bounds(self.kind)
+        width = fields.length(self.finger_width, "finger_width", least_width, most_width)
+        fields.length(self.finger_length, "finger_length", least_length, most_length)
+        fields.choice(self.pattern, "pattern", PATTERNS)
+        fields.whole(self.rows, "rows")
+        fields.whole(self.dummies, "dummies")
+        fields.choice(fields.whole(self.island_units, "island_units"), "island_units", (1, 2))
+        if not isinstance(self.devices, tuple) or not self.devices:
+            raise ValueError("devices: give a tuple of one or more Device")
+        if not all(isinstance(device, Device) for device in self.devices):
+            raise ValueError("devices: every entry must be a Device")
         names = [device.name for device in self.devices]
         if len(set(names)) != len(names):
             raise ValueError("devices: names repeat")
-        for device in self.devices:
-            if int(device.units) != device.units or device.units < 1:
-                raise ValueError(f"devices: {device.name} has {device.units} units")
-        if self.rows < 1:
-            raise ValueError(f"rows: {self.rows}")
-        if self.dummies < 1:
-            raise ValueError("dummies: every row needs at least one dummy at each end")
+        if self.rail:
+            fields.name(self.rail, "rail")
+        else:
+            object.__setattr__(self, "rail", default_rail(self.kind))
+        if any(self.rail in (device.drain, device.gate) for device in self.devices):
+            raise ValueError(f"rail: {self.rail} is a drain or gate of a device")
         gates = [device.gate for device in self.devices]
         if self.pattern == "row" and len(set(gates)) != len(gates):
             raise ValueError("pattern: devices that share a gate are a matched group, drawn common_centroid "
                              "or interdigitated")
-        if not self.rail:
-            object.__setattr__(self, "rail", "VSS" if self.kind == "nmos" else "VDD")
-        if any(self.rail in (device.drain, device.gate) for device in self.devices):
-            raise ValueError(f"rail: {self.rail} is a drain or gate of a device")
-        self.placement()
+
+        pitch = pitches()
         for row in self.placement():
             gates = {self.devices[index].gate for index in row}
             if len(gates) > 1:
                 raise ValueError(f"devices: a row would carry gates {sorted(gates)}, one is drawn")
-            nets = self.row_nets(row)
+            self.islands(row)
+            nets = self.track_nets(row)
             if (len(nets) - 1) * pitch.track_pitch > width - 2 * pitch.track_edge:
                 raise ValueError(
                     f"finger_width: {self.finger_width} um holds no {len(nets)} tracks ({', '.join(nets)})")
@@ -141,44 +167,40 @@ class DeviceArray:
     # placement
 
     def placement(self):
-        counts = [device.units for device in self.devices]
-        total = sum(counts)
-        if total % self.rows:
-            raise ValueError(f"rows: {total} units do not fill {self.rows} rows")
-        columns = total // self.rows
-        if self.pattern == "row":
-            order = [index for index, count in enumerate(counts) for _ in range(count)]
-            return [order[row * columns:(row + 1) * columns] for row in range(self.rows)]
-        if self.pattern == "interdigitated" and self.rows != 1:
-            raise ValueError("rows: the interdigitated pattern is one row")
+        return place(self.pattern, [device.units for device in self.devices], self.rows)
 
-        odd = [index for index, count in enumerate(counts) if count % 2]
-        if len(odd) > (total % 2):
-            raise ValueError(
-                "devices: a common centroid takes one device with an odd unit count, and only "
-                "on an odd number of places")
-        pairs = _spread([count // 2 for count in counts])
-        grid = [[None] * columns for _ in range(self.rows)]
-        for place, index in enumerate(pairs):
-            row, column = divmod(place, columns)
-            grid[row][column] = index
-            grid[self.rows - 1 - row][columns - 1 - column] = index
-        if odd:
-            grid[self.rows // 2][columns // 2] = odd[0]
-        return grid
+    def islands(self, row):
+        """Device indices of one row, grouped by diffusion island."""
+        if self.pattern not in MATCHED:
+            runs = []
+            for index in row:
+                if runs and self.devices[runs[-1][-1]].source == self.devices[index].source:
+                    runs[-1].append(index)
+                else:
+                    runs.append([index])
+            return runs
+        size = self.island_units
+        if len(row) % size:
+            raise ValueError(f"island_units: a row of {len(row)} units does not split into islands of {size}")
+        islands = [list(row[start:start + size]) for start in range(0, len(row), size)]
+        for island in islands:
+            sources = {self.devices[index].source for index in island}
+            if len(sources) > 1:
+                raise ValueError(f"island_units: one island would join the sources {', '.join(sorted(sources))}")
+        return islands
 
-    def row_nets(self, row):
-        nets = [self.rail]
+    def track_nets(self, row):
+        nets = []
         for index in row:
             device = self.devices[index]
             for net in (device.source, device.drain):
                 if net not in nets:
                     nets.append(net)
-        return nets
+        return sorted(nets, key=lambda net: net != self.rail)
 
     @property
     def matched_groups(self):
-        if self.pattern == "row":
+        if self.pattern not in MATCHED:
             return ()
         gates = {}
         for device in self.devices:
@@ -196,66 +218,77 @@ class DeviceArray:
             nets.append(self.rail)
         return nets
 
+    def dummy_fingers(self):
+        """Dummy finger count by the net of their diffusion."""
+        counts = {}
+        for row in self.placement():
+            for island in self.islands(row):
+                source = self.devices[island[0]].source
+                counts[source] = counts.get(source, 0) + 2 * self.dummies
+        return counts
+
     # netlist
 
     def netlist(self):
         model = MODELS[self.kind]
         size = f"w={self.finger_width:g}u l={self.finger_length:g}u ng=1"
+        rail = self.rail
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for device in self.devices:
-            lines.append(f"XM{device.name} {device.drain} {device.gate} {device.source} {self.rail} "
+            lines.append(f"XM{device.name} {device.drain} {device.gate} {device.source} {rail} "
                          f"{model} {size} m={2 * device.units}")
-        rail = self.rail
-        lines.append(f"XMdummy {rail} {rail} {rail} {rail} {model} {size} m={2 * self.dummies * self.rows}")
+        for net, count in sorted(self.dummy_fingers().items(), key=lambda item: item[0] != rail):
+            suffix = "" if net == rail else f"_{net}"
+            lines.append(f"XMdummy{suffix} {net} {rail} {net} {rail} {model} {size} m={count}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
     # layout
 
-    def _row_elements(self, row):
-        """Strips, gates and island breaks of one row, left to right."""
-        rail = self.rail
+    def row_elements(self, row):
+        """Strips, gates, dummy gates and island breaks of one row, left to right."""
         elements = []
-
-        def strip(net):
-            if elements and elements[-1][0] == "strip":
-                if elements[-1][1] == net:
-                    return
+        for island in self.islands(row):
+            if elements:
                 elements.append(("gap",))
-            elements.append(("strip", net))
-
-        for _ in range(self.dummies):
-            strip(rail)
-            elements.append(("gate", rail))
-            strip(rail)
-        for index in row:
-            device = self.devices[index]
-            strip(device.source)
-            elements.append(("gate", device.gate))
-            strip(device.drain)
-            elements.append(("gate", device.gate))
-            strip(device.source)
-        for _ in range(self.dummies):
-            strip(rail)
-            elements.append(("gate", rail))
-            strip(rail)
+            source = self.devices[island[0]].source
+            ends = [("dummy",), ("strip", source)] * self.dummies
+            elements.append(("strip", source))
+            elements += ends
+            for index in island:
+                device = self.devices[index]
+                elements += [("gate", index), ("strip", device.drain), ("gate", index), ("strip", device.source)]
+            elements += ends
         return elements
 
-    def _draw_row(self, drawing, row, y, tracks, bus_reach):
+    def _row_length(self, row):
+        pitch = pitches()
+        length = to_dbu(self.finger_length)
+        size = {"gap": pitch.island_gap, "strip": pitch.strip, "gate": length, "dummy": length}
+        return sum(size[element[0]] for element in self.row_elements(row))
+
+    def _tie(self, drawing, x, y):
+        """Metal1 to a Metal3 trunk at x through a pad of Metal2, two cuts in each via layer."""
+        pitch = pitches()
+        via_pair(drawing, "Via1", x, y)
+        via_pair(drawing, "Via2", x, y)
+        drawing.rect("Metal2", x - pitch.pad_half_width, y - pitch.pad_half_height,
+                     x + pitch.pad_half_width, y + pitch.pad_half_height)
+
+    def _draw_row(self, drawing, row, y, trunk_x):
         pitch = pitches()
         width = to_dbu(self.finger_width)
         length = to_dbu(self.finger_length)
+        tracks = self.track_nets(row)
         track_y = {}
-        count = len(tracks)
-        for place, net in enumerate(tracks):
-            offset = (2 * place - (count - 1)) * pitch.track_pitch // 2
-            centre = y + width // 2 + offset
-            track_y[net] = centre - centre % 5
+        for place_number, net in enumerate(tracks):
+            offset = (2 * place_number - (len(tracks) - 1)) * pitch.track_pitch // 2
+            track_y[net] = snap(y + width // 2 + offset, down=True)
 
         x = 0
         island_start = None
-        strips, gates = [], []
-        for element in self._row_elements(row):
+        strips, gates, dummies = [], [], []
+        for element in self.row_elements(row):
             if element[0] == "gap":
                 drawing.rect("Activ", island_start, y, x, y + width)
                 island_start = None
@@ -266,7 +299,7 @@ class DeviceArray:
                 strips.append((x + pitch.strip // 2, element[1]))
                 x += pitch.strip
             else:
-                gates.append((x, element[1]))
+                (gates if element[0] == "gate" else dummies).append(x)
                 x += length
         drawing.rect("Activ", island_start, y, x, y + width)
 
@@ -274,39 +307,47 @@ class DeviceArray:
         half_metal = pitch.strip_metal // 2
         for centre, net in strips:
             contact_column(drawing, "Cont", centre, y, y + width, size, space, edge)
-            drawing.rect("Metal1", centre - half_metal, y + pitch.strip_inset, centre + half_metal, y + width - pitch.strip_inset)
-            via1(drawing, centre, track_y[net])
+            drawing.rect("Metal1", centre - half_metal, y + pitch.strip_inset,
+                         centre + half_metal, y + width - pitch.strip_inset)
+            via(drawing, "Via1", centre, track_y[net])
 
+        # active heads above the row, dummy heads below it
         head_half = max(length // 2, pitch.head_width // 2)
-        active = [gx for gx, net in gates if net != self.rail]
-        dummy_gates = [gx for gx, net in gates if net == self.rail]
-        for gx in active:
+        for gx in gates:
             centre = gx + length // 2
             drawing.rect("GatPoly", gx, y - rule("Gat.c"), gx + length, y + width + pitch.head_start)
             drawing.rect("GatPoly", centre - head_half, y + width + pitch.head_start,
                          centre + head_half, y + width + pitch.head_reach)
             drawing.rect("Cont", centre - size // 2, y + width + pitch.head_contact,
                          centre + size // 2, y + width + pitch.head_contact + size)
-        for gx in dummy_gates:
+        for gx in dummies:
             centre = gx + length // 2
             drawing.rect("GatPoly", gx, y - pitch.head_start, gx + length, y + width + rule("Gat.c"))
             drawing.rect("GatPoly", centre - head_half, y - pitch.head_reach, centre + head_half, y - pitch.head_start)
             drawing.rect("Cont", centre - size // 2, y - pitch.head_contact - size,
                          centre + size // 2, y - pitch.head_contact)
 
-        # dummy gates tie to their own rail strips below the row
-        for end in (strips[: self.dummies + 1], strips[-(self.dummies + 1):]):
-            left = end[0][0] - half_metal
-            right = end[-1][0] + half_metal
-            drawing.rect("Metal1", left, y - pitch.bus_high, right, y - pitch.bus_low)
-            for centre, _ in end:
-                drawing.rect("Metal1", centre - half_metal, y - pitch.bus_high, centre + half_metal, y + width - pitch.strip_inset)
+        # gate bus and dummy bus out to their trunks
+        gate = self.devices[row[0]].gate
+        gate_y = y + width + (pitch.bus_low + pitch.bus_high) // 2
+        dummy_y = y - (pitch.bus_low + pitch.bus_high) // 2
+        drawing.rect("Metal1", gates[0] + length // 2 - head_half, y + width + pitch.bus_low,
+                     trunk_x[gate] + pitch.pad_half_width, y + width + pitch.bus_high)
+        drawing.rect("Metal1", dummies[0] + length // 2 - head_half, y - pitch.bus_high,
+                     trunk_x[self.rail] + pitch.pad_half_width, y - pitch.bus_low)
+        self._tie(drawing, trunk_x[gate], gate_y)
+        self._tie(drawing, trunk_x[self.rail], dummy_y)
 
-        # gate bus over the heads, out to the channel
-        first = active[0] + length // 2 - head_half
-        drawing.rect("Metal1", first, y + width + pitch.bus_low, bus_reach, y + width + pitch.bus_high)
+        # tracks out to their trunks
+        half_track = pitch.track_width // 2
+        for net, ty in track_y.items():
+            drawing.rect("Metal2", 0, ty - half_track, trunk_x[net] + pitch.pad_half_width, ty + half_track)
+            via_pair(drawing, "Via2", trunk_x[net], ty)
 
-        return track_y, y + width + (pitch.bus_low + pitch.bus_high) // 2
+        reach = {net: [ty] for net, ty in track_y.items()}
+        reach.setdefault(gate, []).append(gate_y)
+        reach.setdefault(self.rail, []).append(dummy_y)
+        return reach
 
     def drawing(self):
         pitch = pitches()
@@ -317,75 +358,38 @@ class DeviceArray:
 
         nets = self.ports
         row_length = max(self._row_length(row) for row in grid)
-        trunk_x = {net: row_length + pitch.channel_gap + place * pitch.trunk_pitch for place, net in enumerate(nets)}
-        channel_end = row_length + pitch.channel_gap + (len(nets) - 1) * pitch.trunk_pitch + pitch.trunk_width // 2
+        channel = row_length + pitch.channel_gap + pitch.trunk_width // 2
+        trunk_x = {net: channel + place_number * pitch.trunk_pitch for place_number, net in enumerate(nets)}
+        channel_end = trunk_x[nets[-1]] + pitch.pad_half_width
 
         reach = {net: [] for net in nets}
-        half_track = pitch.track_width // 2
-        via_pad = rule("V1.a") // 2 + rule("Mn.c1")
-        for place, row in enumerate(grid):
-            y = place * row_pitch
-            tracks = self.row_nets(row)
-            gate = self.devices[row[0]].gate
-            track_y, bus_y = self._draw_row(drawing, row, y, tracks, trunk_x[gate] + 200)
-            for net, ty in track_y.items():
-                drawing.rect("Metal2", 0, ty - half_track, trunk_x[net] + via_pad, ty + half_track)
-                via2(drawing, trunk_x[net], ty)
-                reach[net].append(ty)
-            via1(drawing, trunk_x[gate], bus_y)
-            drawing.rect("Metal2", trunk_x[gate] - 370, bus_y - 100, trunk_x[gate] + 370, bus_y + 100)
-            via2(drawing, trunk_x[gate], bus_y)
-            reach[gate].append(bus_y)
+        for place_number, row in enumerate(grid):
+            for net, values in self._draw_row(drawing, row, place_number * row_pitch, trunk_x).items():
+                reach[net] += values
 
-        # guard ring around rows and channel
+        # guard ring around rows and channel, tied to the rail trunk
         array_top = (len(grid) - 1) * row_pitch + width + pitch.head_reach
-        inner = (-pitch.ring_gap, -pitch.head_reach - pitch.ring_gap, channel_end + pitch.ring_gap, array_top + pitch.ring_gap)
+        inner = (-pitch.ring_gap, -pitch.head_reach - pitch.ring_gap, channel_end + pitch.ring_gap,
+                 array_top + pitch.ring_gap)
         ring = GuardRing(f"{self.name}_ring", "ptap" if self.kind == "nmos" else "ntap",
-                         tuple(value / 1000 for value in inner), RING_WIDTH, self.rail)
+                         tuple(value / 1000 for value in inner), pitch.ring_width / 1000, self.rail)
         drawing.merge(ring.drawing())
-        ring_y = inner[1] - to_dbu(RING_WIDTH) // 2
-        ring_y -= ring_y % 5
+        ring_y = snap(inner[1] - pitch.ring_width // 2, down=True)
+        self._tie(drawing, trunk_x[self.rail], ring_y)
         reach[self.rail].append(ring_y)
-        rx = trunk_x[self.rail]
-        via1(drawing, rx, ring_y)
-        drawing.rect("Metal2", rx - 200, ring_y - 200, rx + 200, ring_y + 200)
-        via2(drawing, rx, ring_y)
 
         # trunks, each a port
+        cap = rule("Vn.a") // 2 + rule("Mn.c1")
         half_trunk = pitch.trunk_width // 2
         for net in nets:
-            low, high = min(reach[net]) - via_pad, max(reach[net]) + via_pad
+            low, high = min(reach[net]) - cap, max(reach[net]) + cap
             if high - low < pitch.trunk_least:
-                low = (low + high) // 2 - pitch.trunk_least // 2
-                low -= low % 5
+                low = snap((low + high - pitch.trunk_least) // 2, down=True)
                 high = low + pitch.trunk_least
             drawing.pin(net, "Metal3", trunk_x[net] - half_trunk, low, trunk_x[net] + half_trunk, high)
 
         if self.kind == "pmos":
-            grow = rule("pSD.c") + 20
+            grow = rule("pSD.c")
             drawing.rect("pSD", -grow, -rule("Gat.c") - grow, row_length + grow,
                          (len(grid) - 1) * row_pitch + width + rule("Gat.c") + grow)
         return drawing.moved_to_origin()
-
-    def _row_length(self, row):
-        pitch = pitches()
-        length = to_dbu(self.finger_length)
-        total = 0
-        for element in self._row_elements(row):
-            total += {"gap": pitch.island_gap, "strip": pitch.strip, "gate": length}[element[0]]
-        return total
-
-
-def _spread(pairs):
-    """Interleave the pair counts of the devices, most remaining first, ties by order."""
-    remaining = list(pairs)
-    order = []
-    last = None
-    while any(remaining):
-        choices = [index for index, count in enumerate(remaining) if count]
-        choices.sort(key=lambda index: (-remaining[index], index == last, index))
-        pick = choices[0]
-        order.append(pick)
-        remaining[pick] -= 1
-        last = pick
-    return order

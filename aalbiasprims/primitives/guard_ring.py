@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
 from ..layout import Drawing, contact_column, contact_row
-from ..tech import rule, to_dbu
+from ..tech import default_rail, rule, snap, to_dbu
+from . import fields
 
 KINDS = ("ptap", "ntap")
 
@@ -21,19 +22,20 @@ class GuardRing:
     net: str = ""
 
     def __post_init__(self):
-        if self.kind not in KINDS:
-            raise ValueError(f"kind: {self.kind!r} is not one of {', '.join(KINDS)}")
-        if len(self.inner) != 4:
+        fields.name(self.name, "name")
+        fields.choice(self.kind, "kind", KINDS)
+        if not isinstance(self.inner, tuple) or len(self.inner) != 4:
             raise ValueError("inner: give (x0, y0, x1, y1) in um")
-        x0, y0, x1, y1 = (to_dbu(value, "inner") for value in self.inner)
-        if x1 <= x0 or y1 <= y0:
-            raise ValueError(f"inner: {self.inner} is not a box")
-        width = to_dbu(self.width, "width")
-        least = rule("Cnt.a") + 2 * rule("Cnt.c")
-        if width < least:
-            raise ValueError(f"width: {self.width} um is under {least / 1000} um, a contact in Activ")
-        if not self.net:
-            object.__setattr__(self, "net", "VSS" if self.kind == "ptap" else "VDD")
+        x0, y0, x1, y1 = (fields.length(value, "inner") for value in self.inner)
+        # the hole holds a contact of each side column and keeps Activ and Metal1 apart across it
+        hole = max(rule("Cnt.a") + rule("Cnt.b"), rule("Act.b"), rule("M1.b"))
+        if x1 - x0 < hole or y1 - y0 < hole:
+            raise ValueError(f"inner: {self.inner} is not a box of at least {hole / 1000:g} um a side")
+        fields.length(self.width, "width", least=rule("Cnt.a") + 2 * rule("Cnt.c"))
+        if self.net:
+            fields.name(self.net, "net")
+        else:
+            object.__setattr__(self, "net", default_rail(self.kind))
 
     @property
     def matched_groups(self):
@@ -68,15 +70,15 @@ class GuardRing:
         left_x = x0 - width // 2
         right_x = x1 + width // 2
         for y in (bottom_y, top_y):
-            contact_row(drawing, "Cont", y - y % 5, x0 - width, x1 + width, size, space, edge)
+            contact_row(drawing, "Cont", snap(y, down=True), x0 - width, x1 + width, size, space, edge)
         for x in (left_x, right_x):
-            contact_column(drawing, "Cont", x - x % 5, y0 + space // 2, y1 - space // 2, size, space, 0)
+            contact_column(drawing, "Cont", snap(x, down=True), y0 + space // 2, y1 - space // 2, size, space, 0)
 
         if self.kind == "ptap":
-            grow = rule("pSD.c1") + 70
+            grow = rule("pSD.c1")
             for box in self.ring_boxes(grow):
                 drawing.rect("pSD", *box)
         else:
-            grow = rule("NW.e") + 160
+            grow = rule("NW.e")
             drawing.rect("NWell", x0 - width - grow, y0 - width - grow, x1 + width + grow, y1 + width + grow)
         return drawing

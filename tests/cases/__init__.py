@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from aalbiasprims.tech import LAYERS
+from aalbiasprims.tech import LAYERS, MODELS, default_rail
 
 
 class Sketch:
@@ -10,6 +10,7 @@ class Sketch:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
+        self.devices = {}
 
     def shape(self, name, shape, cell=None):
         (cell or self.cell).shapes(self.layout.layer(*LAYERS[name])).insert(shape)
@@ -21,11 +22,48 @@ class Sketch:
         self.box(metal + ".pin", x0, y0, x1, y1, cell)
         self.shape(metal + ".text", db.Text(net, db.Trans(db.Vector((x0 + x1) // 2, (y0 + y1) // 2))), cell)
 
+    def mos(self, kind, gate, left, right, width, length, cell=None):
+        """Note a drawn finger for the netlist."""
+        self.devices.setdefault((cell or self.cell).name, []).append((kind, gate, left, right, width, length))
+
+    def spice(self):
+        lines = [f"* {self.cell.name}"]
+        for name, fingers in self.devices.items():
+            counts = {}
+            for kind, gate, left, right, width, length in fingers:
+                key = (kind, gate, *sorted((left, right)), width, length)
+                counts[key] = counts.get(key, 0) + 1
+            ports = sorted({net for kind, *nets, _, _ in fingers for net in (*nets, default_rail(kind))})
+            lines.append(f".subckt {name} {' '.join(ports)}")
+            for number, ((kind, gate, first, second, width, length), count) in enumerate(counts.items()):
+                lines.append(f"XM{number} {second} {gate} {first} {default_rail(kind)} {MODELS[kind]} "
+                             f"w={width / 1000:g}u l={length / 1000:g}u ng=1 m={count}")
+            lines.append(f".ends {name}")
+        return "\n".join(lines) + "\n"
+
     def write(self, folder):
+        """Write the GDS and, when fingers were drawn, the netlist beside it."""
         path = Path(folder) / "gds" / f"{self.cell.name}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
+        if self.devices:
+            netlist = spice_path(path)
+            netlist.parent.mkdir(parents=True, exist_ok=True)
+            netlist.write_text(self.spice())
         return path
+
+
+def spice_path(gds):
+    gds = Path(gds)
+    return gds.parent.parent / "spice" / f"{gds.stem}.spice"
+
+
+def edit_netlist(gds, old, new):
+    path = spice_path(gds)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
 
 
 def garbled(folder, name="broken"):

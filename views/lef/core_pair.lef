@@ -10,13 +10,13 @@ MACRO core_pair
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN core_pair 0 0 ;
-  SIZE 26.110 BY 5.700 ;
+  SIZE 37.995 BY 5.540 ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 23.010 0.205 23.310 2.305 ;
+        RECT 34.190 0.135 34.800 2.300 ;
     END
   END VSS
   PIN da
@@ -24,7 +24,7 @@ MACRO core_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 22.310 3.240 22.610 3.840 ;
+        RECT 33.280 3.240 33.890 3.530 ;
     END
   END da
   PIN db
@@ -32,7 +32,7 @@ MACRO core_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 23.710 2.780 24.010 3.380 ;
+        RECT 35.100 2.830 35.710 3.120 ;
     END
   END db
   PIN g
@@ -40,7 +40,7 @@ MACRO core_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 21.610 3.850 21.910 4.450 ;
+        RECT 32.370 3.915 32.980 4.205 ;
     END
   END g
   PIN sb
@@ -48,42 +48,50 @@ MACRO core_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 24.410 2.320 24.710 2.920 ;
+        RECT 36.010 2.420 36.620 2.710 ;
     END
   END sb
   OBS
     LAYER Metal1 ;
-      RECT 0.170 0.170 25.940 0.530 ;
-      RECT 0.170 0.530 0.530 5.170 ;
-      RECT 0.170 5.170 25.940 5.530 ;
-      RECT 1.485 1.420 3.075 1.680 ;
-      RECT 1.485 1.680 1.695 3.830 ;
-      RECT 2.865 1.680 3.075 3.830 ;
-      RECT 3.545 1.870 3.755 3.830 ;
-      RECT 3.840 4.020 21.960 4.280 ;
-      RECT 4.925 1.870 5.135 3.830 ;
-      RECT 6.305 1.870 6.515 3.830 ;
-      RECT 7.685 1.870 7.895 3.830 ;
-      RECT 9.065 1.870 9.275 3.830 ;
-      RECT 9.745 1.870 9.955 3.830 ;
-      RECT 11.125 1.870 11.335 3.830 ;
-      RECT 12.505 1.870 12.715 3.830 ;
-      RECT 13.185 1.870 13.395 3.830 ;
-      RECT 14.565 1.870 14.775 3.830 ;
-      RECT 15.945 1.870 16.155 3.830 ;
-      RECT 17.325 1.870 17.535 3.830 ;
-      RECT 18.705 1.870 18.915 3.830 ;
-      RECT 19.385 1.420 20.975 1.680 ;
-      RECT 19.385 1.680 19.595 3.830 ;
-      RECT 20.765 1.680 20.975 3.830 ;
-      RECT 25.580 0.530 25.940 5.170 ;
+      RECT 0.100 0.100 37.895 0.460 ;
+      RECT 0.100 0.460 0.460 5.080 ;
+      RECT 0.100 5.080 37.895 5.440 ;
+      RECT 1.415 1.790 1.625 3.750 ;
+      RECT 1.710 1.350 34.845 1.610 ;
+      RECT 2.795 1.790 3.005 3.750 ;
+      RECT 3.090 3.930 33.025 4.190 ;
+      RECT 4.175 1.790 4.385 3.750 ;
+      RECT 5.555 1.790 5.765 3.750 ;
+      RECT 6.935 1.790 7.145 3.750 ;
+      RECT 7.525 1.790 7.735 3.750 ;
+      RECT 8.905 1.790 9.115 3.750 ;
+      RECT 10.285 1.790 10.495 3.750 ;
+      RECT 11.665 1.790 11.875 3.750 ;
+      RECT 13.045 1.790 13.255 3.750 ;
+      RECT 13.635 1.790 13.845 3.750 ;
+      RECT 15.015 1.790 15.225 3.750 ;
+      RECT 16.395 1.790 16.605 3.750 ;
+      RECT 17.775 1.790 17.985 3.750 ;
+      RECT 19.155 1.790 19.365 3.750 ;
+      RECT 19.745 1.790 19.955 3.750 ;
+      RECT 21.125 1.790 21.335 3.750 ;
+      RECT 22.505 1.790 22.715 3.750 ;
+      RECT 23.885 1.790 24.095 3.750 ;
+      RECT 25.265 1.790 25.475 3.750 ;
+      RECT 25.855 1.790 26.065 3.750 ;
+      RECT 27.235 1.790 27.445 3.750 ;
+      RECT 28.615 1.790 28.825 3.750 ;
+      RECT 29.995 1.790 30.205 3.750 ;
+      RECT 31.375 1.790 31.585 3.750 ;
+      RECT 37.535 0.460 37.895 5.080 ;
     LAYER Metal2 ;
-      RECT 1.400 2.060 23.305 2.260 ;
-      RECT 1.400 2.520 24.705 2.720 ;
-      RECT 1.400 2.980 24.005 3.180 ;
-      RECT 1.400 3.440 22.605 3.640 ;
-      RECT 21.390 4.050 22.130 4.250 ;
-      RECT 22.960 0.150 23.360 0.550 ;
+      RECT 1.330 2.055 34.845 2.255 ;
+      RECT 1.330 2.465 36.665 2.665 ;
+      RECT 1.330 2.875 35.755 3.075 ;
+      RECT 1.330 3.285 33.935 3.485 ;
+      RECT 32.325 3.955 33.025 4.165 ;
+      RECT 34.145 0.175 34.845 0.385 ;
+      RECT 34.145 1.375 34.845 1.585 ;
   END
 END core_pair
 

@@ -10,13 +10,13 @@ MACRO sink_mirror
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN sink_mirror 0 0 ;
-  SIZE 58.570 BY 12.300 ;
+  SIZE 86.685 BY 11.720 ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 54.070 0.205 54.370 8.905 ;
+        RECT 81.060 0.135 81.670 8.480 ;
     END
   END VSS
   PIN in
@@ -24,7 +24,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 53.370 4.005 53.670 10.895 ;
+        RECT 80.150 3.915 80.760 10.385 ;
     END
   END in
   PIN out0
@@ -32,7 +32,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 54.770 2.475 55.070 10.285 ;
+        RECT 81.970 2.420 82.580 9.710 ;
     END
   END out0
   PIN out1
@@ -40,7 +40,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 55.470 2.935 55.770 9.825 ;
+        RECT 82.880 2.830 83.490 9.300 ;
     END
   END out1
   PIN out2
@@ -48,7 +48,7 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 56.170 3.395 56.470 9.365 ;
+        RECT 83.790 3.240 84.400 8.890 ;
     END
   END out2
   PIN out3
@@ -56,67 +56,85 @@ MACRO sink_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 56.870 5.850 57.170 6.450 ;
+        RECT 84.700 5.715 85.310 6.005 ;
     END
   END out3
   OBS
     LAYER Metal1 ;
-      RECT 0.170 0.170 58.400 0.530 ;
-      RECT 0.170 0.530 0.530 11.770 ;
-      RECT 0.170 11.770 58.400 12.130 ;
-      RECT 1.485 1.420 8.075 1.680 ;
-      RECT 1.485 1.680 1.695 3.830 ;
-      RECT 1.485 4.720 8.075 4.980 ;
-      RECT 1.485 4.980 1.695 7.130 ;
-      RECT 1.485 8.020 8.075 8.280 ;
-      RECT 1.485 8.280 1.695 10.430 ;
-      RECT 7.865 1.680 8.075 3.830 ;
-      RECT 7.865 4.980 8.075 7.130 ;
-      RECT 7.865 8.280 8.075 10.430 ;
-      RECT 8.160 4.020 53.720 4.280 ;
-      RECT 8.160 7.320 53.720 7.580 ;
-      RECT 8.160 10.620 53.720 10.880 ;
-      RECT 14.245 1.870 14.455 3.830 ;
-      RECT 14.245 5.170 14.455 7.130 ;
-      RECT 14.245 8.470 14.455 10.430 ;
-      RECT 20.625 1.870 20.835 3.830 ;
-      RECT 20.625 5.170 20.835 7.130 ;
-      RECT 20.625 8.470 20.835 10.430 ;
-      RECT 27.005 1.870 27.215 3.830 ;
-      RECT 27.005 5.170 27.215 7.130 ;
-      RECT 27.005 8.470 27.215 10.430 ;
-      RECT 33.385 1.870 33.595 3.830 ;
-      RECT 33.385 5.170 33.595 7.130 ;
-      RECT 33.385 8.470 33.595 10.430 ;
-      RECT 39.765 1.870 39.975 3.830 ;
-      RECT 39.765 5.170 39.975 7.130 ;
-      RECT 39.765 8.470 39.975 10.430 ;
-      RECT 46.145 1.420 52.735 1.680 ;
-      RECT 46.145 1.680 46.355 3.830 ;
-      RECT 46.145 4.720 52.735 4.980 ;
-      RECT 46.145 4.980 46.355 7.130 ;
-      RECT 46.145 8.020 52.735 8.280 ;
-      RECT 46.145 8.280 46.355 10.430 ;
-      RECT 52.525 1.680 52.735 3.830 ;
-      RECT 52.525 4.980 52.735 7.130 ;
-      RECT 52.525 8.280 52.735 10.430 ;
-      RECT 58.040 0.530 58.400 11.770 ;
+      RECT 0.100 0.100 86.585 0.460 ;
+      RECT 0.100 0.460 0.460 11.260 ;
+      RECT 0.100 11.260 86.585 11.620 ;
+      RECT 1.415 1.790 1.625 3.750 ;
+      RECT 1.415 4.880 1.625 6.840 ;
+      RECT 1.415 7.970 1.625 9.930 ;
+      RECT 1.710 1.350 81.715 1.610 ;
+      RECT 1.710 4.440 81.715 4.700 ;
+      RECT 1.710 7.530 81.715 7.790 ;
+      RECT 7.795 1.790 8.005 3.750 ;
+      RECT 7.795 4.880 8.005 6.840 ;
+      RECT 7.795 7.970 8.005 9.930 ;
+      RECT 8.090 3.930 80.805 4.190 ;
+      RECT 8.090 7.020 80.805 7.280 ;
+      RECT 8.090 10.110 80.805 10.370 ;
+      RECT 14.175 1.790 14.385 3.750 ;
+      RECT 14.175 4.880 14.385 6.840 ;
+      RECT 14.175 7.970 14.385 9.930 ;
+      RECT 20.555 1.790 20.765 3.750 ;
+      RECT 20.555 4.880 20.765 6.840 ;
+      RECT 20.555 7.970 20.765 9.930 ;
+      RECT 26.935 1.790 27.145 3.750 ;
+      RECT 26.935 4.880 27.145 6.840 ;
+      RECT 26.935 7.970 27.145 9.930 ;
+      RECT 27.525 1.790 27.735 3.750 ;
+      RECT 27.525 4.880 27.735 6.840 ;
+      RECT 27.525 7.970 27.735 9.930 ;
+      RECT 33.905 1.790 34.115 3.750 ;
+      RECT 33.905 4.880 34.115 6.840 ;
+      RECT 33.905 7.970 34.115 9.930 ;
+      RECT 40.285 1.790 40.495 3.750 ;
+      RECT 40.285 4.880 40.495 6.840 ;
+      RECT 40.285 7.970 40.495 9.930 ;
+      RECT 46.665 1.790 46.875 3.750 ;
+      RECT 46.665 4.880 46.875 6.840 ;
+      RECT 46.665 7.970 46.875 9.930 ;
+      RECT 53.045 1.790 53.255 3.750 ;
+      RECT 53.045 4.880 53.255 6.840 ;
+      RECT 53.045 7.970 53.255 9.930 ;
+      RECT 53.635 1.790 53.845 3.750 ;
+      RECT 53.635 4.880 53.845 6.840 ;
+      RECT 53.635 7.970 53.845 9.930 ;
+      RECT 60.015 1.790 60.225 3.750 ;
+      RECT 60.015 4.880 60.225 6.840 ;
+      RECT 60.015 7.970 60.225 9.930 ;
+      RECT 66.395 1.790 66.605 3.750 ;
+      RECT 66.395 4.880 66.605 6.840 ;
+      RECT 66.395 7.970 66.605 9.930 ;
+      RECT 72.775 1.790 72.985 3.750 ;
+      RECT 72.775 4.880 72.985 6.840 ;
+      RECT 72.775 7.970 72.985 9.930 ;
+      RECT 79.155 1.790 79.365 3.750 ;
+      RECT 79.155 4.880 79.365 6.840 ;
+      RECT 79.155 7.970 79.365 9.930 ;
+      RECT 86.225 0.460 86.585 11.260 ;
     LAYER Metal2 ;
-      RECT 1.400 2.060 54.365 2.260 ;
-      RECT 1.400 2.520 55.065 2.720 ;
-      RECT 1.400 2.980 55.765 3.180 ;
-      RECT 1.400 3.440 56.465 3.640 ;
-      RECT 1.400 5.590 54.365 5.790 ;
-      RECT 1.400 6.050 57.165 6.250 ;
-      RECT 1.400 6.510 53.665 6.710 ;
-      RECT 1.400 8.660 54.365 8.860 ;
-      RECT 1.400 9.120 56.465 9.320 ;
-      RECT 1.400 9.580 55.765 9.780 ;
-      RECT 1.400 10.040 55.065 10.240 ;
-      RECT 53.150 4.050 53.890 4.250 ;
-      RECT 53.150 7.350 53.890 7.550 ;
-      RECT 53.150 10.650 53.890 10.850 ;
-      RECT 54.020 0.150 54.420 0.550 ;
+      RECT 1.330 2.055 81.715 2.255 ;
+      RECT 1.330 2.465 82.625 2.665 ;
+      RECT 1.330 2.875 83.535 3.075 ;
+      RECT 1.330 3.285 84.445 3.485 ;
+      RECT 1.330 5.350 81.715 5.550 ;
+      RECT 1.330 5.760 85.355 5.960 ;
+      RECT 1.330 6.170 80.805 6.370 ;
+      RECT 1.330 8.235 81.715 8.435 ;
+      RECT 1.330 8.645 84.445 8.845 ;
+      RECT 1.330 9.055 83.535 9.255 ;
+      RECT 1.330 9.465 82.625 9.665 ;
+      RECT 80.105 3.955 80.805 4.165 ;
+      RECT 80.105 7.045 80.805 7.255 ;
+      RECT 80.105 10.135 80.805 10.345 ;
+      RECT 81.015 0.175 81.715 0.385 ;
+      RECT 81.015 1.375 81.715 1.585 ;
+      RECT 81.015 4.465 81.715 4.675 ;
+      RECT 81.015 7.555 81.715 7.765 ;
   END
 END sink_mirror
 

@@ -5,5 +5,5 @@ XMout0 out0 in VSS VSS sg13_lv_nmos w=2u l=6u ng=1 m=4
 XMout1 out1 in VSS VSS sg13_lv_nmos w=2u l=6u ng=1 m=4
 XMout2 out2 in VSS VSS sg13_lv_nmos w=2u l=6u ng=1 m=4
 XMout3 out3 in VSS VSS sg13_lv_nmos w=2u l=6u ng=1 m=4
-XMdummy VSS VSS VSS VSS sg13_lv_nmos w=2u l=6u ng=1 m=6
+XMdummy VSS VSS VSS VSS sg13_lv_nmos w=2u l=6u ng=1 m=18
 .ends sink_mirror
