@@ -158,7 +158,7 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - ``test_side_without_metal_and_contacts_fails``, ``test_contact_gap_limit`` (995, 1000 and 1005 nm), ``test_ring_without_a_metal_path_to_its_rail_fails``, ``test_guard_rings_fails_a_cut_tie_or_a_bare_side`` on every cell, and ``test_every_tie_to_a_trunk_has_two_cuts_in_each_via_layer``.
      - yes
    * - R3
-     - In ``core_pair`` the islands were a dummy, two ``mb`` units, ``ma`` alone, two ``mb`` units and a dummy. The ``ma`` fingers had 0.38 um of diffusion on the source side and half of the ``mb`` fingers 1.76 um, and the end dummies sat 1.06 um of poly space from the first active gate against 0.38 um inside an island, as ``surroundings`` read them from the landed layout. A stress weighting of 1/(SA+L/2) + 1/(SB+L/2), worked by hand from those lengths, differed by about 1.5 times between the two devices, which the kit's models cannot show.
+     - In ``core_pair`` the islands were a dummy, two ``mb`` units, ``ma`` alone, two ``mb`` units and a dummy. The ``ma`` fingers had 0.38 um of diffusion on the source side and half of the ``mb`` fingers 1.76 um, and the end dummies sat 1.06 um of poly space from the first active gate against 0.38 um inside an island, as ``surroundings`` read them from the landed layout. A stress weighting of 1/(SA+L/2) + 1/(SB+L/2), computed from those lengths with L = 1 um, differed by about 1.5 times between the two devices, which the kit's models cannot show.
      - serious
      - Every unit of a matched array sits in an island of one unit, or of two units on one source, that ends in a dummy finger at the array's pitch. The ``surroundings`` check compares the sets per unit and the gate spacings.
      - ``surroundings`` on every cell in ``tests/test_cells.py``, ``test_unit_one_place_off_fails``, ``test_dummy_one_grid_step_off_fails`` and ``test_every_device_of_a_group_has_the_same_surroundings_per_unit``.

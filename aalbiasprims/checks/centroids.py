@@ -1,6 +1,6 @@
 from itertools import combinations
 
-from aalbiasprims.checks.extract import check_files, matched_groups
+from aalbiasprims.checks.extract import check_files, group_failures
 from aalbiasprims.checks.netlist import device_name
 from aalbiasprims.tech import grid
 
@@ -75,23 +75,14 @@ def check_group(extraction, kind, gate, group):
 
 
 def check_cells(extractions):
-    failures = []
-    judged = 0
+    failures = group_failures(extractions, check_group)
     for extraction in extractions:
-        groups, missing = matched_groups(extraction)
-        failures += missing
-        judged += len(groups) + len(missing)
-        for (kind, gate), group in groups.items():
-            failures += check_group(extraction, kind, gate, group)
-
         for (bottom, top), row in rows(extraction.fingers).items():
             for end, finger in (("start", row[0]), ("end", row[-1])):
                 if not finger.dummy:
                     box = finger.polygon.bbox()
                     failures.append(f"cell {extraction.cell}: row y={bottom}..{top} has no dummy at its {end} "
                                     f"(gate at x={box.left}..{box.right} of {device_name(finger.device)})")
-    if not judged:
-        failures.append("no matched group in the netlist of any cell that draws MOS gates")
     return failures
 
 

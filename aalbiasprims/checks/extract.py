@@ -219,6 +219,21 @@ def reached_labels(extraction, seed):
     return names
 
 
+def group_failures(extractions, check_group):
+    """Failures of check_group on every matched group, and one where no netlist names a group."""
+    failures = []
+    judged = 0
+    for extraction in extractions:
+        groups, missing = matched_groups(extraction)
+        failures += missing
+        judged += len(groups) + len(missing)
+        for (kind, gate), group in groups.items():
+            failures += check_group(extraction, kind, gate, group)
+    if not judged:
+        failures.append("no matched group in the netlist of any cell that draws MOS gates")
+    return failures
+
+
 def check_files(paths, check_cells, netlist=None):
     """Run a check on every GDS, with the netlist beside it or the one given for a single GDS."""
     paths = [str(path) for path in paths]

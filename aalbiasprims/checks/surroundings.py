@@ -3,7 +3,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from aalbiasprims.checks.extract import check_files, matched_groups
+from aalbiasprims.checks.extract import check_files, group_failures
 from aalbiasprims.checks.netlist import device_name
 
 LISTED = 5
@@ -128,19 +128,5 @@ def check_group(extraction, kind, gate, group):
     return failures
 
 
-def check_cells(extractions):
-    failures = []
-    judged = 0
-    for extraction in extractions:
-        groups, missing = matched_groups(extraction)
-        failures += missing
-        judged += len(groups) + len(missing)
-        for (kind, gate), group in groups.items():
-            failures += check_group(extraction, kind, gate, group)
-    if not judged:
-        failures.append("no matched group in the netlist of any cell that draws MOS gates")
-    return failures
-
-
 def check(paths, netlist=None):
-    return check_files(paths, check_cells, netlist)
+    return check_files(paths, lambda extractions: group_failures(extractions, check_group), netlist)
