@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, and R1 to R3 from a review of the landed foundation.
+The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, whose figures are quoted here as that reading gave them (T1 from ``signoff extract`` of one rsil unit and two ``.op`` runs), and R1 to R3 from a review of the landed foundation.
 
 .. list-table::
    :header-rows: 1

@@ -73,6 +73,7 @@ def array_fields(**change):
     ("devices", {"devices": [core_pair.devices[0]]}),
     ("devices", {"devices": (core_pair.devices[0], "mb")}),
     ("devices", {"devices": (Device("a", "d", "g", "VSS", 1), Device("a", "e", "g", "VSS", 1))}),
+    ("devices", {"devices": (Device("dummy_sb", "d", "g", "VSS", 1), Device("a", "e", "g", "VSS", 1))}),
     ("rail", {"rail": "g"}),
     ("rail", {"rail": "V SS"}),
 ])

@@ -142,6 +142,8 @@ class DeviceArray:
         names = [device.name for device in self.devices]
         if len(set(names)) != len(names):
             raise ValueError("devices: names repeat")
+        if any(name.lower().startswith("dummy") for name in names):
+            raise ValueError("devices: a name starting with 'dummy' would clash with the netlist's dummy lines")
         if self.rail:
             fields.name(self.rail, "rail")
         else:
