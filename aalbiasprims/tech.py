@@ -31,6 +31,11 @@ LAYER_PURPOSES = {
     "Metal3.pin": "Metal3.pin",
     "Metal3.text": "Metal3.text",
     "TEXT": "TEXT.drawing",
+    "SalBlock": "SalBlock.drawing",
+    "PolyRes": "PolyRes.drawing",
+    "EXTBlock": "EXTBlock.drawing",
+    "RES": "RES.drawing",
+    "HeatRes": "HeatRes.drawing",
 }
 
 METALS = ("Metal1", "Metal2", "Metal3")

@@ -1,9 +1,17 @@
+from dataclasses import dataclass
+
 import klayout.db as db
 
-from aalbiasprims.checks.extract import check_files, matched_groups, reached_labels
+from aalbiasprims.checks import netlist as spice
+from aalbiasprims.checks.extract import draws_gates, extract, matched_groups, reached_labels
+from aalbiasprims.checks.layout import CheckError, read_gds, region
 from aalbiasprims.checks.netlist import device_name
+from aalbiasprims.tech import METALS
 
 TAP = {"nmos": "ptap", "pmos": "ntap"}
+TAP_KINDS = {tap: kind for kind, tap in TAP.items()}
+# poly resistors sit on the substrate
+RESISTOR_TAP = "ptap"
 
 # longest stretch of a ring side without a contact, in nm; the rings are drawn at a 340 nm
 # contact pitch, so this passes a contact or two left out but not a side left bare
@@ -88,12 +96,14 @@ def check_side(extraction, ring, band, span, axis):
 
 
 def check_group(extraction, kind, gate, group, others):
-    name = f"cell {extraction.cell}: {kind} group {gate}"
-    tap = TAP[kind]
     gates = gate_region(finger for fingers in group.values() for finger in fingers)
     area = extraction.activ.interacting(gates).bbox()
+    return check_ring(extraction, f"cell {extraction.cell}: {kind} group {gate}", TAP[kind], area, others, group)
 
-    rings = [polygon for polygon in extraction.taps[kind].each() if hull_contains(polygon, area)]
+
+def check_ring(extraction, name, tap, area, others, devices):
+    """Failures of the one ring of a group whose devices lie in area, with other groups' regions by name."""
+    rings = [polygon for polygon in extraction.taps[TAP_KINDS[tap]].each() if hull_contains(polygon, area)]
     if not rings:
         return [f"{name}: no {tap} ring around {area}"]
     if len(rings) > 1:
@@ -118,50 +128,216 @@ def check_group(extraction, kind, gate, group, others):
             if problem:
                 failures.append(f"{name}: the {side} side of the {tap} ring at {ring.bbox()} {problem}")
 
-    bulks = sorted(set().union(*(extraction.subckt.bulks[device] for device in group)))
-    if len(bulks) != 1:
+    bulks = sorted(set().union(*(extraction.subckt.bulks[device] for device in devices)))
+    unbulked = [device for device in devices if not extraction.subckt.bulks[device]]
+    if unbulked:
+        failures.append(f"{name}: the netlist gives {', '.join(map(device_name, unbulked))} no bulk net")
+    elif len(bulks) != 1:
         failures.append(f"{name}: the netlist gives the group's devices bulk nets {', '.join(bulks)}, expected one")
     elif bulks[0] not in reached_labels(extraction, db.Region(ring)):
         failures.append(f"{name}: no metal path from the {tap} ring at {ring.bbox()} to a label {bulks[0]}")
     return failures
 
 
-def unringed(extraction, kind, fingers):
+def unringed(extraction, tap, polygons):
     holes_of_kind = db.Region()
-    for polygon in extraction.taps[kind].each():
+    for polygon in extraction.taps[TAP_KINDS[tap]].each():
         for hole in holes(polygon):
             holes_of_kind.insert(hole)
-    return [finger for finger in fingers if not (db.Region(finger.polygon) - holes_of_kind).is_empty()]
+    return [polygon for polygon in polygons if not (db.Region(polygon) - holes_of_kind).is_empty()]
 
 
-def check_cell(extraction):
+# resistor units
+
+@dataclass
+class Unit:
+    model: str
+    body: db.Polygon
+    outline: db.Box
+    first: str
+    second: str
+
+    @property
+    def dummy(self):
+        return self.first == self.second
+
+
+def draws_resistors(layout, cell):
+    own_bodies = region(layout, cell, "PolyRes", depth=0)
+    return not own_bodies.is_empty() and not own_bodies.interacting(region(layout, cell, "GatPoly")).is_empty()
+
+
+def resistor_model(cell, body, markers):
+    """rppd under pSD and SalBlock, rsil under RES and neither of those, as the kit's LVS deck tells them apart."""
+    under = {name for name, marker in markers.items() if not db.Region(body).interacting(marker).is_empty()}
+    if {"pSD", "SalBlock"} <= under:
+        return "rppd"
+    if under == {"RES"}:
+        return "rsil"
+    raise CheckError(f"cell {cell.name}: resistor body at {body.bbox()} is neither rppd nor rsil")
+
+
+def extract_units(layout, cell):
+    """Every poly resistor body of a cell with the nets of its two ends, which a dummy has on one net.
+
+    A body is drawn on PolyRes and its ends on GatPoly, which the MOS extraction does not join
+    to the body, so the units' connectivity is traced here.
+    """
+    database = db.LayoutToNetlist(cell.name, layout.dbu)
+
+    def conductor(shapes, name):
+        database.register(shapes, name)
+        database.connect(shapes)
+        return shapes
+
+    poly = region(layout, cell, "GatPoly")
+    marker = region(layout, cell, "PolyRes")
+    bodies = marker.merged().interacting(poly)
+    ends = conductor(poly - marker, "ends")
+    cont = conductor(region(layout, cell, "Cont"), "Cont")
+    metals = [conductor(region(layout, cell, name) + region(layout, cell, name + ".pin"), name) for name in METALS]
+    vias = [conductor(region(layout, cell, name), name) for name in ("Via1", "Via2")]
+    database.connect(ends, cont)
+    database.connect(cont, metals[0])
+    for lower, via, upper in zip(metals, vias, metals[1:]):
+        database.connect(lower, via)
+        database.connect(via, upper)
+    database.extract_netlist()
+
+    markers = {name: region(layout, cell, name) for name in ("pSD", "SalBlock", "RES")}
+    units = []
+    for body in bodies.each():
+        pieces = list((db.Region(body).sized(5) & ends).merged().each())
+        if len(pieces) != 2:
+            raise CheckError(f"cell {cell.name}: resistor body at {body.bbox()} has {len(pieces)} ends, expected two")
+        nets = []
+        for piece in pieces:
+            net = database.probe_net(ends, piece.bbox().center())
+            if net is None:
+                raise CheckError(f"cell {cell.name}: no net at the end {piece.bbox()} of a resistor body")
+            nets.append(net.expanded_name())
+        outline = (db.Region(body) + ends.interacting(db.Region(body))).bbox()
+        units.append(Unit(resistor_model(cell, body, markers), body, outline, *nets))
+    return units
+
+
+def unit_groups(extraction, units):
+    """The resistor groups of the cell's subckt, each the layout's active units of its model.
+
+    A group is found by its model and unit count, since the nets between units carry no labels.
+    """
+    if extraction.subckt is None:
+        return {}, []
+    groups, failures = {}, []
+    for (_, model), devices in sorted(extraction.subckt.resistor_groups().items()):
+        drawn = [unit for unit in units if unit.model == model and not unit.dummy]
+        expected = sum(devices.values())
+        name = f"cell {extraction.cell}: resistor group {model}"
+        if not drawn:
+            failures.append(f"{name}: no active {model} units in the layout")
+        elif len(drawn) != expected:
+            failures.append(f"{name}: the layout has {len(drawn)} active units and the netlist {expected}")
+        else:
+            groups[model] = (devices, drawn)
+    return groups, failures
+
+
+def unit_region(units):
+    region = db.Region()
+    for unit in units:
+        region.insert(unit.body)
+    return region
+
+
+def check_cell(extraction, units=()):
     groups, failures = matched_groups(extraction)
-    regions = {key: gate_region(finger for fingers in group.values() for finger in fingers)
-               for key, group in groups.items()}
+    resistor_groups, missing = unit_groups(extraction, units)
+    failures += missing
+    regions = {f"{kind} {gate}": gate_region(finger for fingers in group.values() for finger in fingers)
+               for (kind, gate), group in groups.items()}
+    regions.update({f"resistor {model}": unit_region(drawn) for model, (_, drawn) in resistor_groups.items()})
     for (kind, gate), group in groups.items():
-        others = {f"{other_kind} {other_gate}": region for (other_kind, other_gate), region in regions.items()
-                  if (other_kind, other_gate) != (kind, gate)}
+        others = {key: region for key, region in regions.items() if key != f"{kind} {gate}"}
         failures += check_group(extraction, kind, gate, group, others)
+    for model, (devices, drawn) in resistor_groups.items():
+        others = {key: region for key, region in regions.items() if key != f"resistor {model}"}
+        area = db.Box()
+        for unit in drawn:
+            area += unit.outline
+        failures += check_ring(extraction, f"cell {extraction.cell}: resistor group {model}", RESISTOR_TAP, area,
+                               others, devices)
 
-    # fingers outside the groups, which the group checks above do not place
+    # fingers and units outside the groups, which the group checks above do not place
     grouped = {device for group in groups.values() for device in group}
     for kind, tap in TAP.items():
         loose = [finger for finger in extraction.fingers
                  if finger.kind == kind and not finger.dummy and finger.device not in grouped]
-        for finger in unringed(extraction, kind, loose):
-            failures.append(f"cell {extraction.cell}: {device_name(finger.device)} finger at "
-                            f"{finger.polygon.bbox()} is not inside a {tap} ring")
+        for finger in loose:
+            if unringed(extraction, tap, [finger.polygon]):
+                failures.append(f"cell {extraction.cell}: {device_name(finger.device)} finger at "
+                                f"{finger.polygon.bbox()} is not inside a {tap} ring")
+    for unit in units:
+        if not unit.dummy and unit.model not in resistor_groups and unringed(extraction, RESISTOR_TAP, [unit.body]):
+            failures.append(f"cell {extraction.cell}: {unit.model} unit at {unit.body.bbox()} is not inside "
+                            f"a {RESISTOR_TAP} ring")
     return failures
 
 
-def check_cells(extractions):
+def check_cells(cells):
     failures = []
-    for extraction in extractions:
-        failures += check_cell(extraction)
-    if not any(not finger.dummy for extraction in extractions for finger in extraction.fingers):
-        failures.append("no MOS finger that is not a dummy")
+    for extraction, units in cells:
+        failures += check_cell(extraction, units)
+    if not any(not finger.dummy for extraction, _ in cells for finger in extraction.fingers) and \
+            not any(not unit.dummy for _, units in cells for unit in units):
+        failures.append("no MOS finger or resistor unit that is not a dummy")
     return failures
+
+
+def load(path, netlist=None):
+    """Extract every cell of a GDS that draws MOS gates or poly resistors, each with the subckt of its name.
+
+    Returns (extraction, resistor units) of each cell and the failures of pairing cells with
+    subckts. The netlist defaults to the cell's SPICE view beside the GDS.
+    """
+    layout = read_gds(path)
+    cells = []
+    for cell in layout.each_cell():
+        gates, resistors = draws_gates(layout, cell), draws_resistors(layout, cell)
+        if gates or resistors:
+            cells.append((extract(layout, cell), extract_units(layout, cell) if resistors else []))
+    if not cells:
+        raise CheckError("no MOS gates or poly resistors in the layout")
+
+    netlist = netlist or spice.netlist_path(path)
+    subckts = spice.read(netlist)
+    failures = []
+    for extraction, _ in cells:
+        extraction.subckt = subckts.get(extraction.cell)
+        if extraction.subckt is None:
+            failures.append(f"cell {extraction.cell} draws devices and {netlist} has no subckt {extraction.cell}")
+
+    drawn = {extraction.cell for extraction, _ in cells}
+    for name, subckt in subckts.items():
+        groups = [f"{kind} {gate}" for kind, gate in sorted(subckt.groups())]
+        groups += [f"resistor {model}" for _, model in sorted(subckt.resistor_groups())]
+        if groups and name not in drawn:
+            failures.append(f"subckt {name} has matched groups ({', '.join(groups)}) and no layout cell {name} "
+                            "draws them")
+    return cells, failures
 
 
 def check(paths, netlist=None):
-    return check_files(paths, check_cells, netlist)
+    paths = [str(path) for path in paths]
+    if not paths:
+        return ["no GDS file given"]
+    if netlist is not None and len(paths) > 1:
+        return ["give one GDS with an explicit netlist"]
+    failures = []
+    for path in paths:
+        try:
+            cells, found = load(path, netlist)
+            found += check_cells(cells)
+        except CheckError as error:
+            found = [str(error)]
+        failures += [f"{path}: {message}" for message in found]
+    return failures

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from aalbiasprims.checks.layout import CheckError, read_gds, top_cell
-from aalbiasprims.checks.netlist import MOS_MODELS, is_mos_line, netlist_path
+from aalbiasprims.checks.netlist import MOS_MODELS, RESISTOR_MODELS, is_mos_line, is_resistor_line, netlist_path
 from aalbiasprims.tech import kit_root
 
 TIMEOUT = 600
@@ -21,10 +21,12 @@ COLOUR = re.compile(r"\x1b\[[0-9;]*m")
 
 
 def cdl_text(spice):
-    """The netlist as the kit's deck reads it: MOS as M lines, and no dummy shorted on all four pins.
+    """The netlist as the kit's deck reads it: MOS as M lines, poly resistors as R lines, and no
+    dummy shorted on all its pins.
 
     The deck takes an X line as a call of a missing subcircuit, and its extraction drops a device
-    whose gate, source, drain and bulk are one net, so such a device can't be matched.
+    whose pins are all one net, so such a device can't be matched. A resistor keeps its whole
+    name behind the R, so the deck's reports name it as the SPICE view does.
     """
     lines = []
     for number, line in enumerate(spice.splitlines(), 1):
@@ -35,6 +37,12 @@ def cdl_text(spice):
             if len(set(words[1:5])) == 1:
                 continue
             line = "M" + line.lstrip()[1:]
+        elif words and words[0][0] in "Xx" and is_resistor_line(words):
+            if len(words) < 5 or words[4].lower() not in RESISTOR_MODELS:
+                raise CheckError(f"line {number} is not a resistor line of three nets and a model: {line.strip()}")
+            if len(set(words[1:4])) == 1:
+                continue
+            line = "R" + line.lstrip()
         lines.append(line)
     return "\n".join(lines) + "\n"
 

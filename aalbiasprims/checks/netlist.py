@@ -7,6 +7,9 @@ from aalbiasprims.tech import MODELS
 KINDS = {model: kind for kind, model in MODELS.items()}
 # every MOS model of the kit, so a line of an unsupported one is refused rather than skipped
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+# the kit's poly resistors, of which the checks take rppd and rsil and refuse the others
+RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
+RESISTORS = ("rppd", "rsil")
 
 
 def netlist_path(gds):
@@ -18,6 +21,10 @@ def is_mos_line(words):
     return bool(words) and words[0][0] in "XxMm" and any(word.lower() in MOS_MODELS for word in words)
 
 
+def is_resistor_line(words):
+    return bool(words) and words[0][0] in "XxRr" and any(word.lower() in RESISTOR_MODELS for word in words)
+
+
 def device_name(device):
     kind, gate, (first, second) = device
     return f"{kind} ({gate}; {first}, {second})"
@@ -25,14 +32,42 @@ def device_name(device):
 
 @dataclass
 class Subckt:
+    """MOS fingers and resistor units of one subckt, by device.
+
+    A MOS device is (kind, gate, (source, drain)) and a resistor device is ("resistor", model,
+    (first end, second end)), each pair of nets sorted.
+    """
+
     name: str
     fingers: dict = field(default_factory=dict)
+    units: dict = field(default_factory=dict)
     bulks: dict = field(default_factory=dict)
 
     def add(self, kind, drain, gate, source, bulk, count):
         device = (kind, gate, tuple(sorted((source, drain))))
         self.fingers[device] = self.fingers.get(device, 0) + count
         self.bulks.setdefault(device, set()).add(bulk)
+
+    def add_unit(self, model, first, second, bulk, count):
+        """Count a resistor unit; a line of two nets gives no bulk, which the ring check then fails."""
+        device = ("resistor", model, tuple(sorted((first, second))))
+        self.units[device] = self.units.get(device, 0) + count
+        self.bulks.setdefault(device, set())
+        if bulk is not None:
+            self.bulks[device].add(bulk)
+
+    def resistor_groups(self):
+        """Matched groups of resistor units by ("resistor", model), each a dict of device to unit count.
+
+        Every unit of one model whose ends are two nets belongs to the group, which needs two units
+        or more. A unit with both ends on one net is a dummy.
+        """
+        groups = {}
+        for device, count in self.units.items():
+            _, model, (first, second) = device
+            if first != second:
+                groups.setdefault(("resistor", model), {})[device] = count
+        return {key: devices for key, devices in groups.items() if sum(devices.values()) > 1}
 
     def groups(self):
         """Matched groups by (kind, gate), each a dict of device to finger count."""
@@ -52,6 +87,16 @@ def whole(value, name, number, line):
     if count < 1:
         raise CheckError(f"netlist line {number}: {name}={value} is not a whole number: {line}")
     return count
+
+
+def parameters(words, number, line):
+    values = {}
+    for word in words:
+        key, equals, value = word.partition("=")
+        if not equals or not value:
+            raise CheckError(f"netlist line {number}: {word!r} is not a parameter: {line}")
+        values[key.lower()] = value
+    return values
 
 
 def logical_lines(text):
@@ -94,16 +139,24 @@ def parse(text):
                 raise CheckError(f"netlist line {number}: model {words[5]} is not one of {', '.join(KINDS)}")
             if current is None:
                 raise CheckError(f"netlist line {number}: MOS line outside a subckt: {line}")
-            parameters = {}
-            for word in words[6:]:
-                key, equals, value = word.partition("=")
-                if not equals or not value:
-                    raise CheckError(f"netlist line {number}: {word!r} is not a parameter: {line}")
-                parameters[key.lower()] = value
-            count = (whole(parameters.get("m", "1"), "m", number, line)
-                     * whole(parameters.get("ng", "1"), "ng", number, line))
+            values = parameters(words[6:], number, line)
+            count = (whole(values.get("m", "1"), "m", number, line)
+                     * whole(values.get("ng", "1"), "ng", number, line))
             drain, gate, source, bulk = words[1:5]
             current.add(KINDS[words[5].lower()], drain, gate, source, bulk, count)
+        elif is_resistor_line(words):
+            # two nets and the model, or three with the bulk last
+            place = next(index for index, word in enumerate(words) if word.lower() in RESISTOR_MODELS)
+            if place not in (3, 4):
+                raise CheckError(f"netlist line {number}: not a resistor line of two or three nets and a model: "
+                                 f"{line}")
+            model = words[place].lower()
+            if model not in RESISTORS:
+                raise CheckError(f"netlist line {number}: model {words[place]} is not one of {', '.join(RESISTORS)}")
+            if current is None:
+                raise CheckError(f"netlist line {number}: resistor line outside a subckt: {line}")
+            count = whole(parameters(words[place + 1:], number, line).get("m", "1"), "m", number, line)
+            current.add_unit(model, words[1], words[2], words[3] if place == 4 else None, count)
     if current is not None:
         raise CheckError(f"netlist ends inside subckt {current.name}")
     return subckts
