@@ -92,7 +92,7 @@ def contact_row(drawing, layer, y_center, x0, x1, size, space, enclosure):
         drawing.rect(layer, left, y_center - size // 2, left + size, y_center + size // 2)
 
 
-VIA_RULES = {"Via1": ("V1.a", "V1.b"), "Via2": ("Vn.a", "Vn.b")}
+VIA_RULES = {"Via1": ("V1.a", "V1.b"), "Via2": ("Vn.a", "Vn.b"), "Via3": ("Vn.a", "Vn.b")}
 
 
 def via(drawing, layer, x, y):

@@ -30,6 +30,10 @@ LAYER_PURPOSES = {
     "Metal3": "Metal3.drawing",
     "Metal3.pin": "Metal3.pin",
     "Metal3.text": "Metal3.text",
+    "Via3": "Via3.drawing",
+    "Metal4": "Metal4.drawing",
+    "Metal4.pin": "Metal4.pin",
+    "Metal4.text": "Metal4.text",
     "TEXT": "TEXT.drawing",
     "SalBlock": "SalBlock.drawing",
     "PolyRes": "PolyRes.drawing",
@@ -38,7 +42,7 @@ LAYER_PURPOSES = {
     "HeatRes": "HeatRes.drawing",
 }
 
-METALS = ("Metal1", "Metal2", "Metal3")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 
 # every rule the drawers read, by its name in the kit's DRC deck
 DRAWN_RULES = (

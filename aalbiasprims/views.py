@@ -11,13 +11,17 @@ SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
 def spice_text(cell):
-    return f"* {cell.name}: written by {GENERATOR} from aalbiasprims.cells\n" + cell.netlist()
+    source = getattr(cell, "source", "aalbiasprims.cells")
+    return f"* {cell.name}: written by {GENERATOR} from {source}\n" + cell.netlist()
 
 
 def write_gds(drawing, path):
     layout = db.Layout()
     layout.dbu = DBU_UM
-    drawing.to_cell(layout)
+    if hasattr(drawing, "to_layout"):
+        drawing.to_layout(layout)
+    else:
+        drawing.to_cell(layout)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     return layout
@@ -81,13 +85,16 @@ def write_views(cell, build):
     spice.parent.mkdir(parents=True, exist_ok=True)
     lef.parent.mkdir(parents=True, exist_ok=True)
     spice.write_text(spice_text(cell))
-    write_gds(drawing, build / "gds" / f"{cell.name}.gds")
+    write_gds(cell if hasattr(cell, "to_layout") else drawing, build / "gds" / f"{cell.name}.gds")
     lef.write_text(lef_text(drawing))
     return drawing
 
 
 def main(argv=None):
     from .cells import CELLS
+    from .tile import TILES
+
+    CELLS = {**CELLS, **TILES}
 
     parser = argparse.ArgumentParser(prog="python -m aalbiasprims.views")
     parser.add_argument("--build", default="build")

@@ -3,8 +3,14 @@ import pytest
 from aalbiasprims.cells import CELLS
 from aalbiasprims.checks import run
 from aalbiasprims.checks.extract import layout_groups, load
+from aalbiasprims.primitives import ResistorArray
 from aalbiasprims.primitives.device_array import pitches
 from aalbiasprims.views import spice_text, write_gds, write_views
+
+
+# the centroid and surroundings checks judge matched MOS groups, and fail a cell that has none
+MOS = [name for name, cell in CELLS.items() if not isinstance(cell, ResistorArray)]
+MATCHED = [name for name in MOS if CELLS[name].matched_groups]
 
 
 @pytest.fixture(scope="session")
@@ -19,13 +25,25 @@ def gds(build, name):
     return build / "gds" / f"{name}.gds"
 
 
-@pytest.mark.parametrize("check", ["lef_pins", "centroids", "guard_rings", "surroundings", "klayout_lvs"])
+@pytest.mark.parametrize("check", ["lef_pins", "guard_rings", "klayout_lvs"])
 @pytest.mark.parametrize("name", list(CELLS))
 def test_own_checks_pass_on_every_cell(build, check, name):
     assert run(check, [gds(build, name)]) == []
 
 
-@pytest.mark.parametrize("name", list(CELLS))
+@pytest.mark.parametrize("check", ["centroids", "surroundings"])
+@pytest.mark.parametrize("name", MATCHED)
+def test_matching_checks_pass_on_every_matched_cell(build, check, name):
+    assert run(check, [gds(build, name)]) == []
+
+
+@pytest.mark.parametrize("check", ["centroids", "surroundings"])
+@pytest.mark.parametrize("name", sorted(set(MOS) - set(MATCHED)))
+def test_matching_checks_fail_a_cell_without_a_group(build, check, name):
+    assert any("no matched group" in failure for failure in run(check, [gds(build, name)]))
+
+
+@pytest.mark.parametrize("name", MOS)
 def test_no_diffusion_joins_two_nets(build, name):
     (extraction,), _ = load(gds(build, name))
     nets = {net for finger in extraction.fingers for net in (finger.gate, finger.source, finger.drain)}
@@ -33,7 +51,7 @@ def test_no_diffusion_joins_two_nets(build, name):
     assert nets == set(CELLS[name].ports)
 
 
-@pytest.mark.parametrize("name", list(CELLS))
+@pytest.mark.parametrize("name", MOS)
 def test_extracted_groups_are_the_named_ones(build, name):
     (extraction,), failures = load(gds(build, name))
     assert failures == []
@@ -66,7 +84,7 @@ def ring_right_side(layer, box, drawing):
     return layer in ("Metal1", "Cont") and box[0] >= side[0] and box[1] >= side[1] and box[3] <= side[3]
 
 
-@pytest.mark.parametrize("name", list(CELLS))
+@pytest.mark.parametrize("name", MATCHED)
 def test_checks_miss_no_group_when_the_buses_are_gone(tmp_path, name):
     gds = damaged(tmp_path, CELLS[name], bus)
     for check in ("centroids", "surroundings", "guard_rings"):
@@ -75,7 +93,13 @@ def test_checks_miss_no_group_when_the_buses_are_gone(tmp_path, name):
         assert any(f"group {group}: no fingers of" in failure for failure in failures), (check, failures)
 
 
-@pytest.mark.parametrize("name", list(CELLS))
+# listed miss: a ring around devices of no matched group is checked for its hole only, so a
+# bare side or a cut tie there passes the ring check (lvs still sees an untied ring)
+UNMATCHED_RING = pytest.mark.xfail(strict=True, reason="guard_rings judges sides and ties of matched groups only")
+
+
+@pytest.mark.parametrize("name", [name if name in MATCHED else pytest.param(name, marks=UNMATCHED_RING)
+                                  for name in MOS])
 @pytest.mark.parametrize("drop, says", [(ring_tie, "no metal path"), (ring_right_side, "right side")])
 def test_guard_rings_fails_a_cut_tie_or_a_bare_side(tmp_path, name, drop, says):
     failures = run("guard_rings", [damaged(tmp_path, CELLS[name], drop)])

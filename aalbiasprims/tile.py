@@ -1,0 +1,292 @@
+from dataclasses import dataclass
+from functools import cached_property
+
+import klayout.db as db
+
+from . import cells
+from .layout import Drawing, via_pair
+from .primitives.device_array import pitches
+from .tech import DBU_UM, rule, snap, to_dbu
+
+# chosen: space between cell outlines, and between the channel and the cells next to it
+GAP = 2000
+CHANNEL_MARGIN = 1000
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A cell placed in a tier, with the tile nets of those ports whose net is not their own name."""
+
+    cell: object
+    nets: tuple = ()
+    x: float = None
+
+    @property
+    def name(self):
+        return f"X{self.cell.name}"
+
+    def net(self, port):
+        return dict(self.nets).get(port, port)
+
+
+@dataclass(frozen=True)
+class Tile:
+    """Cells in tiers above and below one routing channel, nearest tier first.
+
+    Every cell keeps its ports on vertical Metal3 trunks. Each trunk runs on in Metal3 to the
+    channel, where a Via3 pair joins it to a horizontal Metal4 track of its net.
+    """
+
+    name: str
+    ports: tuple
+    below: tuple
+    above: tuple
+    source = "aalbiasprims.tile"
+
+    def __post_init__(self):
+        self.routing
+
+    @property
+    def instances(self):
+        return [instance for tier in (*self.below, *self.above) for instance in tier]
+
+    @property
+    def cells(self):
+        unique = {}
+        for instance in self.instances:
+            unique.setdefault(instance.cell.name, instance.cell)
+        return list(unique.values())
+
+    @property
+    def nets(self):
+        nets = list(self.ports)
+        for instance in self.instances:
+            for port in instance.cell.ports:
+                if instance.net(port) not in nets:
+                    nets.append(instance.net(port))
+        return nets
+
+    @property
+    def matched_groups(self):
+        return ()
+
+    # netlist
+
+    def netlist(self):
+        lines = []
+        for cell in self.cells:
+            lines.append(cell.netlist().rstrip("\n"))
+            lines.append("")
+        lines.append(f".subckt {self.name} {' '.join(self.ports)}")
+        for instance in self.instances:
+            nets = " ".join(instance.net(port) for port in instance.cell.ports)
+            lines.append(f"{instance.name} {nets} {instance.cell.name}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    # floorplan
+
+    @cached_property
+    def drawings(self):
+        return {cell.name: cell.drawing() for cell in self.cells}
+
+    def size(self, cell):
+        x0, y0, x1, y1 = self.drawings[cell.name].bbox()
+        return x1 - x0, y1 - y0
+
+    def track_pitch(self):
+        return pitches().trunk_pitch
+
+    def channel_height(self):
+        return len(self.nets) * self.track_pitch() + 2 * CHANNEL_MARGIN
+
+    def trunk_band(self, cell):
+        """x range of a cell's trunks from its outline's left edge, with a trunk pitch each side."""
+        drawing = self.drawings[cell.name]
+        left = drawing.bbox()[0]
+        xs = [pin.box[0] for pin in drawing.pins] + [pin.box[2] for pin in drawing.pins]
+        return min(xs) - left - self.track_pitch(), max(xs) - left + self.track_pitch()
+
+    @cached_property
+    def placement(self):
+        """Lower left corner of every instance in nm, the channel from y = 0 up."""
+        corners = {}
+        top = -GAP
+        bands = []
+        for tier in self.below:
+            height = max(self.size(instance.cell)[1] for instance in tier)
+            self._pack(tier, top, corners, bands, align_top=True)
+            top -= height + GAP
+        bottom = self.channel_height() + GAP
+        for tier in self.above:
+            height = max(self.size(instance.cell)[1] for instance in tier)
+            self._pack(tier, bottom, corners, bands)
+            bottom += height + GAP
+        return corners
+
+    def _pack(self, tier, y, corners, bands, align_top=False):
+        """Cells left to right, each moved right until its trunks pass clear of every trunk placed before."""
+        x = 0
+        placed = []
+        for instance in tier:
+            if instance.x is not None:
+                x = to_dbu(instance.x, "x")
+            width, height = self.size(instance.cell)
+            low, high = self.trunk_band(instance.cell)
+            moved = True
+            while moved:
+                moved = False
+                for band_low, band_high in bands:
+                    if x + low < band_high and x + high > band_low:
+                        x = band_high - low
+                        moved = True
+            corners[instance.name] = (x, y - height if align_top else y)
+            placed.append((x + low, x + high))
+            x += width + GAP
+        bands += placed
+
+    def track_order(self):
+        """Nets that only cells below reach go low in the channel, those only above reach go high."""
+        sides = {net: set() for net in self.nets}
+        for side, tiers in (("below", self.below), ("above", self.above)):
+            for tier in tiers:
+                for instance in tier:
+                    for port in instance.cell.ports:
+                        sides[instance.net(port)].add(side)
+        rank = {("below",): 0, ("above", "below"): 1, ("above",): 2}
+        return sorted(self.nets, key=lambda net: rank.get(tuple(sorted(sides[net])), 1))
+
+    def track_y(self):
+        return {net: CHANNEL_MARGIN + place * self.track_pitch() + self.track_pitch() // 2
+                for place, net in enumerate(self.track_order())}
+
+    # routing
+
+    @cached_property
+    def routing(self):
+        """Top-level shapes and pins, after a check that no two nets' Metal3 meet."""
+        pitch = pitches()
+        drawing = Drawing(self.name)
+        track_y = self.track_y()
+        cap = rule("Vn.a") // 2 + rule("Mn.c1")
+        half = pitch.trunk_width // 2
+        names = {instance.name for instance in self.instances}
+        if len(names) != len(self.instances):
+            raise ValueError("below, above: a cell is placed twice")
+
+        metal3 = {}
+        reach = {net: [] for net in self.nets}
+        for instance in self.instances:
+            x0, y0 = self.placement[instance.name]
+            cell_drawing = self.drawings[instance.cell.name]
+            bx, by, _, _ = cell_drawing.bbox()
+            dx, dy = x0 - bx, y0 - by
+            trunks = {}
+            for pin in cell_drawing.pins:
+                box = (pin.box[0] + dx, pin.box[1] + dy, pin.box[2] + dx, pin.box[3] + dy)
+                trunks[pin.name] = box
+            for box in cell_drawing.shapes.get("Metal3", []):
+                moved = (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+                owner = next((instance.net(port) for port, trunk in trunks.items()
+                              if db.Box(*trunk).overlaps(db.Box(*moved))), f"{instance.name}/metal3")
+                metal3.setdefault(owner, []).append(moved)
+            missing = set(instance.cell.ports) - set(trunks)
+            if missing:
+                raise ValueError(f"{instance.cell.name}: no trunk for {', '.join(sorted(missing))}")
+            for port, (tx0, ty0, tx1, ty1) in trunks.items():
+                net = instance.net(port)
+                x = (tx0 + tx1) // 2
+                y = track_y[net]
+                low, high = (ty1, y + cap) if ty1 <= y else (y - cap, ty0)
+                drawing.rect("Metal3", x - half, min(low, ty0), x + half, max(high, ty1))
+                metal3.setdefault(net, []).append((x - half, min(low, ty0), x + half, max(high, ty1)))
+                via_pair(drawing, "Via3", x, y)
+                reach[net].append(x)
+        self._check_metal3(metal3)
+
+        left = min(x for x, _ in self.placement.values())
+        for net, xs in reach.items():
+            if not xs:
+                raise ValueError(f"net {net} reaches no cell")
+            y = track_y[net]
+            start = left if net in self.ports else min(xs) - pitch.pad_half_width
+            drawing.rect("Metal4", start, y - half, max(xs) + pitch.pad_half_width, y + half)
+            if net in self.ports:
+                drawing.pin(net, "Metal4", left, y - half, left + pitch.trunk_width, y + half)
+        return drawing
+
+    def _check_metal3(self, metal3):
+        space = rule("Mn.b")
+        regions = {net: db.Region([db.Box(*box) for box in boxes]).merged() for net, boxes in metal3.items()}
+        names = sorted(regions)
+        for place, net in enumerate(names):
+            for other in names[place + 1:]:
+                near = regions[net].separation_check(regions[other], space)
+                touch = regions[net] & regions[other]
+                if not touch.is_empty() or not near.is_empty():
+                    where = (touch.bbox() if not touch.is_empty() else near.polygons().bbox())
+                    raise ValueError(f"nets {net} and {other}: Metal3 closer than {space} nm at {where}")
+
+    # views
+
+    def origin_shift(self):
+        boxes = [self.routing.bbox()]
+        for instance in self.instances:
+            x0, y0 = self.placement[instance.name]
+            width, height = self.size(instance.cell)
+            boxes.append((x0, y0, x0 + width, y0 + height))
+        return -min(box[0] for box in boxes), -min(box[1] for box in boxes)
+
+    def drawing(self):
+        """Every shape of the tile in one flat drawing, with the tile's pins only, for the LEF."""
+        dx, dy = self.origin_shift()
+        flat = Drawing(self.name)
+        flat.merge(self.routing, dx, dy)
+        for instance in self.instances:
+            x0, y0 = self.placement[instance.name]
+            cell_drawing = self.drawings[instance.cell.name]
+            bx, by, _, _ = cell_drawing.bbox()
+            for layer, boxes in cell_drawing.shapes.items():
+                for box in boxes:
+                    flat.rect(layer, box[0] - bx + x0 + dx, box[1] - by + y0 + dy,
+                              box[2] - bx + x0 + dx, box[3] - by + y0 + dy)
+        return flat
+
+    def to_layout(self, layout):
+        """The tile cell with an instance of every cell, and its own routing and pins."""
+        dx, dy = self.origin_shift()
+        moved = Drawing(self.name)
+        moved.merge(self.routing, dx, dy)
+        top = moved.to_cell(layout)
+        for cell in self.cells:
+            self.drawings[cell.name].to_cell(layout)
+        for instance in self.instances:
+            x0, y0 = self.placement[instance.name]
+            cell_drawing = self.drawings[instance.cell.name]
+            bx, by, _, _ = cell_drawing.bbox()
+            child = layout.cell(instance.cell.name)
+            top.insert(db.CellInstArray(child.cell_index(), db.Trans(x0 - bx + dx, y0 - by + dy)))
+        return top
+
+    def area_um2(self):
+        x0, y0, x1, y1 = self.drawing().bbox()
+        return (x1 - x0) * (y1 - y0) * DBU_UM * DBU_UM
+
+
+def place(cell, **nets):
+    return Instance(cell, tuple(nets.items()))
+
+
+bias_tile = Tile(
+    "bias_tile", ("VDD", "VSS", "isnk0"),
+    below=(
+        (place(cells.core_pair), place(cells.core_rppd), place(cells.core_rsil, rb="VSS")),
+        (place(cells.output_sink), place(cells.bias_n)),
+    ),
+    above=(
+        (place(cells.core_mirror), place(cells.core_pcascode), place(cells.core_ncascode)),
+        (place(cells.bias_p), place(cells.start_sense), place(cells.start_inject)),
+    ),
+)
+
+TILES = {bias_tile.name: bias_tile}
