@@ -1,3 +1,3 @@
-from .primitives import Device, DeviceArray, GuardRing, Mirror
+from .primitives import Device, DeviceArray, GuardRing, Mirror, ResistorArray
 
-__all__ = ["Device", "DeviceArray", "GuardRing", "Mirror"]
+__all__ = ["Device", "DeviceArray", "GuardRing", "Mirror", "ResistorArray"]

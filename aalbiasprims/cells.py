@@ -2,13 +2,13 @@ from .primitives import Device, DeviceArray, Mirror, ResistorArray
 
 # reference core pair, 1:15 near weak inversion, an island for each unit since the sources differ
 core_pair = DeviceArray(
-    "core_pair", "nmos", finger_width=4.0, finger_length=2.0,
+    "core_pair", "nmos", finger_width=6.0, finger_length=2.0,
     devices=(Device("ma", "na", "na", "VSS", 2), Device("mb", "db", "na", "sb", 30)),
     pattern="common_centroid", rows=4)
 
 # core pmos mirror with its copy into the output diode, diode on the degenerated branch
 core_mirror = DeviceArray(
-    "core_mirror", "pmos", finger_width=4.0, finger_length=4.0,
+    "core_mirror", "pmos", finger_width=4.0, finger_length=6.0,
     devices=(Device("mdiode", "gp", "gp", "VDD", 2), Device("mcore", "pa", "gp", "VDD", 2),
              Device("mcopy", "pc", "gp", "VDD", 2)),
     pattern="common_centroid", rows=3, island_units=2)
@@ -57,9 +57,13 @@ start_inject = DeviceArray(
     devices=(Device("mcore", "gp", "su", "VSS", 2), Device("mbias", "vcp", "su", "VSS", 2)),
     pattern="common_centroid")
 
-# core resistor, rppd in series with rsil
-core_rppd = ResistorArray("core_rppd", "rppd", unit_width=0.5, unit_length=1.0, units=1, ends=("sb", "rm"))
-core_rsil = ResistorArray("core_rsil", "rsil", unit_width=0.5, unit_length=40.0, units=35, ends=("rm", "rb"))
+# core resistor, rppd in series with rsil, the split that aalbiasprims.design.resistor_ratio
+# chooses for CORE_OHMS as extracted at typ and 27 C (a test holds the two together)
+CORE_OHMS = 19000
+CORE_RPPD = (0.5, 1.0, 1)
+CORE_RSIL = (0.5, 40.0, 32)
+core_rppd = ResistorArray("core_rppd", "rppd", *CORE_RPPD, ends=("sb", "rm"))
+core_rsil = ResistorArray("core_rsil", "rsil", *CORE_RSIL, ends=("rm", "rb"))
 
 # distribution sinks: the diode takes 5 uA, each output 10 uA
 sink_mirror = Mirror(

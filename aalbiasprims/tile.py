@@ -6,7 +6,7 @@ import klayout.db as db
 from . import cells
 from .layout import Drawing, via_pair
 from .primitives.device_array import pitches
-from .tech import DBU_UM, rule, snap, to_dbu
+from .tech import DBU_UM, rule, to_dbu
 
 # chosen: space between cell outlines, and between the channel and the cells next to it
 GAP = 2000
@@ -107,43 +107,62 @@ class Tile:
         xs = [pin.box[0] for pin in drawing.pins] + [pin.box[2] for pin in drawing.pins]
         return min(xs) - left - self.track_pitch(), max(xs) - left + self.track_pitch()
 
+    def trunk_xs(self, instance):
+        """Centre of each trunk from the cell outline's left edge, with its tile net."""
+        drawing = self.drawings[instance.cell.name]
+        left = drawing.bbox()[0]
+        return [((pin.box[0] + pin.box[2]) // 2 - left, instance.net(pin.name)) for pin in drawing.pins]
+
     @cached_property
     def placement(self):
-        """Lower left corner of every instance in nm, the channel from y = 0 up."""
-        corners = {}
-        top = -GAP
-        bands = []
-        for tier in self.below:
-            height = max(self.size(instance.cell)[1] for instance in tier)
-            self._pack(tier, top, corners, bands, align_top=True)
-            top -= height + GAP
-        bottom = self.channel_height() + GAP
-        for tier in self.above:
-            height = max(self.size(instance.cell)[1] for instance in tier)
-            self._pack(tier, bottom, corners, bands)
-            bottom += height + GAP
-        return corners
+        """Lower left corner of every instance in nm, the channel from y = 0 up.
 
-    def _pack(self, tier, y, corners, bands, align_top=False):
-        """Cells left to right, each moved right until its trunks pass clear of every trunk placed before."""
-        x = 0
-        placed = []
-        for instance in tier:
-            if instance.x is not None:
-                x = to_dbu(instance.x, "x")
-            width, height = self.size(instance.cell)
-            low, high = self.trunk_band(instance.cell)
-            moved = True
-            while moved:
-                moved = False
-                for band_low, band_high in bands:
-                    if x + low < band_high and x + high > band_low:
-                        x = band_high - low
-                        moved = True
-            corners[instance.name] = (x, y - height if align_top else y)
-            placed.append((x + low, x + high))
-            x += width + GAP
-        bands += placed
+        Each tier is packed left to right, and each cell moves towards the channel until it meets a
+        cell of a nearer tier or the channel's edge, and right until its trunks pass clear of every
+        trunk placed before, so that each trunk can run straight to the channel.
+        """
+        corners = {}
+        track_y = self.track_y()
+        reach = rule("Vn.a") // 2 + rule("Mn.c1") + rule("Mn.b")
+        across = pitches().trunk_width + rule("Mn.b")
+        trunks = []
+        for side, tiers, edge in (("below", self.below, -GAP), ("above", self.above, self.channel_height() + GAP)):
+            placed, bands = [], []
+            for tier in tiers:
+                x = 0
+                for instance in tier:
+                    if instance.x is not None:
+                        x = to_dbu(instance.x, "x")
+                    width, height = self.size(instance.cell)
+                    low, high = self.trunk_band(instance.cell)
+                    own = self.trunk_xs(instance)
+                    moved = True
+                    while moved:
+                        moved = False
+                        for band_low, band_high in bands:
+                            if x + low < band_high and x + high > band_low:
+                                x, moved = band_high - low, True
+                        # a trunk from the other side may share an x only where the two stop short of each other
+                        for offset, net in own:
+                            for other_x, other_net, other_side in trunks:
+                                if other_side == side or abs(x + offset - other_x) >= across:
+                                    continue
+                                lower, upper = (net, other_net) if side == "below" else (other_net, net)
+                                if track_y[lower] + reach > track_y[upper] - reach:
+                                    x, moved = other_x + across - offset, True
+                    under = [box for box in placed if box[0] < x + width + GAP and box[2] + GAP > x]
+                    if side == "below":
+                        top = min([edge] + [box[1] - GAP for box in under])
+                        box = (x, top - height, x + width, top)
+                    else:
+                        bottom = max([edge] + [box[3] + GAP for box in under])
+                        box = (x, bottom, x + width, bottom + height)
+                    corners[instance.name] = box[:2]
+                    placed.append(box)
+                    bands.append((x + low, x + high))
+                    trunks += [(x + offset, net, side) for offset, net in own]
+                    x += width + GAP
+        return corners
 
     def track_order(self):
         """Nets that only cells below reach go low in the channel, those only above reach go high."""
@@ -280,12 +299,13 @@ def place(cell, **nets):
 bias_tile = Tile(
     "bias_tile", ("VDD", "VSS", "isnk0"),
     below=(
-        (place(cells.core_pair), place(cells.core_rppd), place(cells.core_rsil, rb="VSS")),
-        (place(cells.output_sink), place(cells.bias_n)),
+        (place(cells.core_pair), place(cells.core_rsil, rb="VSS")),
+        (place(cells.output_sink), place(cells.core_rppd)),
     ),
     above=(
         (place(cells.core_mirror), place(cells.core_pcascode), place(cells.core_ncascode)),
-        (place(cells.bias_p), place(cells.start_sense), place(cells.start_inject)),
+        (place(cells.bias_p), place(cells.start_sense)),
+        (place(cells.bias_n), place(cells.start_inject)),
     ),
 )
 

@@ -4,13 +4,19 @@ from fractions import Fraction
 
 import pytest
 
-from aalbiasprims import Device, DeviceArray, GuardRing, Mirror
-from aalbiasprims.cells import CELLS, core_pair, sink_mirror, source_mirror
+from aalbiasprims import Device, DeviceArray, GuardRing, Mirror, ResistorArray
+from aalbiasprims.cells import CELLS, sink_mirror, source_mirror
 from aalbiasprims.layout import via_pair_offset
 from aalbiasprims.primitives.device_array import pitches
 from aalbiasprims.tech import to_dbu
 
-ARRAYS = {name: getattr(cell, "array", cell) for name, cell in CELLS.items()}
+ARRAYS = {name: getattr(cell, "array", cell) for name, cell in CELLS.items() if not isinstance(cell, ResistorArray)}
+
+# a 1:4 pair with an odd centre unit, the shape of the first core pair
+core_pair = DeviceArray(
+    "core_pair", "nmos", finger_width=2.0, finger_length=1.0,
+    devices=(Device("ma", "da", "g", "VSS", 1), Device("mb", "db", "g", "sb", 4)),
+    pattern="common_centroid")
 
 
 def letters(array):
@@ -236,9 +242,8 @@ def test_strips_share_diffusion_only_within_one_net():
             elements = array.row_elements(row)
             for before, after in zip(elements, elements[1:]):
                 assert not (before[0] == after[0] == "strip"), f"{array.name}: two strips abut"
-            sources = {device.source for device in array.devices}
             for island in islands(elements):
-                joined = sources & {element[1] for element in island if element[0] == "strip"}
+                joined = {array.devices[element[1]].source for element in island if element[0] == "gate"}
                 assert len(joined) == 1, f"{array.name}: one island joins {sorted(joined)}"
 
 

@@ -10,7 +10,7 @@ from aalbiasprims.tech import METALS
 MOS = db.DeviceClassMOS4Transistor
 
 # the layers a rail tie may run on, bottom up
-METAL_PATH = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+METAL_PATH = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 
 
 @dataclass
@@ -71,7 +71,7 @@ def extract(layout, cell):
     nwell = drawn("NWell")
     psd = region(layout, cell, "pSD")
     metals = [conductor(region(layout, cell, name) + region(layout, cell, name + ".pin"), name) for name in METALS]
-    vias = [drawn("Via1"), drawn("Via2")]
+    vias = [drawn("Via1"), drawn("Via2"), drawn("Via3")]
 
     # derived layers
     gate = activ & poly
@@ -130,7 +130,7 @@ def extract(layout, cell):
             raise CheckError(f"cell {cell.name}: gate of device {device.expanded_name()} is not one polygon")
         fingers.append(Finger(device.device_class().name, polygons[0], *(net.expanded_name() for net in nets)))
 
-    conductors = dict(zip(METAL_PATH, (cont, metals[0], vias[0], metals[1], vias[1], metals[2])))
+    conductors = dict(zip(METAL_PATH, (cont, metals[0], vias[0], metals[1], vias[1], metals[2], vias[2], metals[3])))
     return Extraction(cell.name, fingers, activ.merged(), {"nmos": ptap.merged(), "pmos": ntap.merged()},
                       conductors, labels)
 

@@ -196,7 +196,7 @@ def extract_units(layout, cell):
     ends = conductor(poly - marker, "ends")
     cont = conductor(region(layout, cell, "Cont"), "Cont")
     metals = [conductor(region(layout, cell, name) + region(layout, cell, name + ".pin"), name) for name in METALS]
-    vias = [conductor(region(layout, cell, name), name) for name in ("Via1", "Via2")]
+    vias = [conductor(region(layout, cell, name), name) for name in ("Via1", "Via2", "Via3")]
     database.connect(ends, cont)
     database.connect(cont, metals[0])
     for lower, via, upper in zip(metals, vias, metals[1:]):

@@ -100,6 +100,18 @@ def run_lvs(gds, netlist, run_dir, timeout):
         raise CheckError(f"top cell {cell.name} does not match the file name")
     if not Path(netlist).is_file():
         raise CheckError(f"netlist {netlist} not found")
+    # the deck flattens the layout and takes every label as a top-level port, so a copy without
+    # the labels of the cells below the top is checked
+    if cell.child_cells():
+        for child in layout.each_cell():
+            if child.cell_index() == cell.cell_index():
+                continue
+            for layer in layout.layer_indexes():
+                shapes = child.shapes(layer)
+                for text in list(shapes.each(db.Shapes.STexts)):
+                    shapes.erase(text)
+        gds = Path(run_dir) / gds.name
+        layout.write(str(gds))
     cdl = Path(run_dir) / f"{gds.stem}.cdl"
     cdl.write_text(cdl_text(Path(netlist).read_text(errors="replace")))
     if shutil.which("klayout") is None:

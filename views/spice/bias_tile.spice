@@ -1,16 +1,10 @@
 * bias_tile: written by aalbiasprims.views from aalbiasprims.tile
 .subckt core_pair na VSS db sb
-XMma na na VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=4
-XMmb db na sb VSS sg13_lv_nmos w=4u l=2u ng=1 m=60
-XMdummy VSS VSS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=4
-XMdummy_sb sb VSS sb VSS sg13_lv_nmos w=4u l=2u ng=1 m=60
+XMma na na VSS VSS sg13_lv_nmos w=6u l=2u ng=1 m=4
+XMmb db na sb VSS sg13_lv_nmos w=6u l=2u ng=1 m=60
+XMdummy VSS VSS VSS VSS sg13_lv_nmos w=6u l=2u ng=1 m=4
+XMdummy_sb sb VSS sb VSS sg13_lv_nmos w=6u l=2u ng=1 m=60
 .ends core_pair
-
-.subckt core_rppd sb rm VSS
-XR1 sb rm VSS rppd w=0.5u l=1u b=0 m=1
-XRdummy1 VSS VSS VSS rppd w=0.5u l=1u b=0 m=1
-XRdummy2 VSS VSS VSS rppd w=0.5u l=1u b=0 m=1
-.ends core_rppd
 
 .subckt core_rsil rm rb VSS
 XR1 rm n1 VSS rsil w=0.5u l=40u b=0 m=1
@@ -44,10 +38,7 @@ XR28 n27 n28 VSS rsil w=0.5u l=40u b=0 m=1
 XR29 n28 n29 VSS rsil w=0.5u l=40u b=0 m=1
 XR30 n29 n30 VSS rsil w=0.5u l=40u b=0 m=1
 XR31 n30 n31 VSS rsil w=0.5u l=40u b=0 m=1
-XR32 n31 n32 VSS rsil w=0.5u l=40u b=0 m=1
-XR33 n32 n33 VSS rsil w=0.5u l=40u b=0 m=1
-XR34 n33 n34 VSS rsil w=0.5u l=40u b=0 m=1
-XR35 n34 rb VSS rsil w=0.5u l=40u b=0 m=1
+XR32 n31 rb VSS rsil w=0.5u l=40u b=0 m=1
 XRdummy1 VSS VSS VSS rsil w=0.5u l=40u b=0 m=1
 XRdummy2 VSS VSS VSS rsil w=0.5u l=40u b=0 m=1
 .ends core_rsil
@@ -58,18 +49,17 @@ XMmout o0 go VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=8
 XMdummy VSS VSS VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=6
 .ends output_sink
 
-.subckt bias_n vcn xb VSS
-XMmtop vcn vcn xb VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
-XMmbottom xb xb VSS VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
-XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
-XMdummy_xb xb VSS xb VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
-.ends bias_n
+.subckt core_rppd sb rm VSS
+XR1 sb rm VSS rppd w=0.5u l=1u b=0 m=1
+XRdummy1 VSS VSS VSS rppd w=0.5u l=1u b=0 m=1
+XRdummy2 VSS VSS VSS rppd w=0.5u l=1u b=0 m=1
+.ends core_rppd
 
 .subckt core_mirror gp VDD pa pc
-XMmdiode gp gp VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=4
-XMmcore pa gp VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=4
-XMmcopy pc gp VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=4
-XMdummy VDD VDD VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=6
+XMmdiode gp gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
+XMmcore pa gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
+XMmcopy pc gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
+XMdummy VDD VDD VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=6
 .ends core_mirror
 
 .subckt core_pcascode vcp na pa go pc VDD
@@ -103,6 +93,13 @@ XMmsense su na VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=4
 XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=8
 .ends start_sense
 
+.subckt bias_n vcn xb VSS
+XMmtop vcn vcn xb VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
+XMmbottom xb xb VSS VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
+XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
+XMdummy_xb xb VSS xb VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
+.ends bias_n
+
 .subckt start_inject su gp VSS vcp
 XMmcore gp su VSS VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=4
 XMmbias vcp su VSS VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=4
@@ -111,14 +108,14 @@ XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=8
 
 .subckt bias_tile VDD VSS isnk0
 Xcore_pair na VSS db sb core_pair
-Xcore_rppd sb rm VSS core_rppd
 Xcore_rsil rm VSS VSS core_rsil
 Xoutput_sink go od VSS o0 output_sink
-Xbias_n vcn xb VSS bias_n
+Xcore_rppd sb rm VSS core_rppd
 Xcore_mirror gp VDD pa pc core_mirror
 Xcore_pcascode vcp na pa go pc VDD core_pcascode
 Xcore_ncascode vcn gp db go od isnk0 o0 VSS core_ncascode
 Xbias_p gp vcn VDD vcp y su bias_p
 Xstart_sense na vcp VSS su start_sense
+Xbias_n vcn xb VSS bias_n
 Xstart_inject su gp VSS vcp start_inject
 .ends bias_tile

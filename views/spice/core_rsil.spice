@@ -31,10 +31,7 @@ XR28 n27 n28 VSS rsil w=0.5u l=40u b=0 m=1
 XR29 n28 n29 VSS rsil w=0.5u l=40u b=0 m=1
 XR30 n29 n30 VSS rsil w=0.5u l=40u b=0 m=1
 XR31 n30 n31 VSS rsil w=0.5u l=40u b=0 m=1
-XR32 n31 n32 VSS rsil w=0.5u l=40u b=0 m=1
-XR33 n32 n33 VSS rsil w=0.5u l=40u b=0 m=1
-XR34 n33 n34 VSS rsil w=0.5u l=40u b=0 m=1
-XR35 n34 rb VSS rsil w=0.5u l=40u b=0 m=1
+XR32 n31 rb VSS rsil w=0.5u l=40u b=0 m=1
 XRdummy1 VSS VSS VSS rsil w=0.5u l=40u b=0 m=1
 XRdummy2 VSS VSS VSS rsil w=0.5u l=40u b=0 m=1
 .ends core_rsil

@@ -1,0 +1,239 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from cases.startup_waveforms import grid, piecewise, write_wrdata
+
+ROOT = Path(__file__).parents[1]
+SCRIPT = ROOT / "benches" / "startup.py"
+
+specification = importlib.util.spec_from_file_location("startup", SCRIPT)
+startup = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(startup)
+
+SETTLED = [(0.0, 0.0), (0.6, 10.0)]
+
+
+def t90_us(corners, **options):
+    t90, final = startup.settling(*piecewise(corners, **options))
+    return t90 * 1e6, final * 1e6
+
+
+# settling time
+
+def test_late_monotonic_start_reads_late():
+    t90, final = t90_us([(0.0, 0.0), (3.0, 0.0), (4.0, 10.0)])
+    assert final == pytest.approx(10.0)
+    assert t90 == pytest.approx(3.9 - 1.0, abs=1e-9)
+
+
+def test_overshoot_after_the_ramp_reads_late():
+    t90, final = t90_us(SETTLED + [(2.0, 10.0), (2.5, 12.0), (3.0, 10.0)])
+    assert final == pytest.approx(10.0)
+    assert t90 == pytest.approx(2.75 - 1.0, abs=1e-9)
+
+
+def test_undershoot_after_the_ramp_reads_late():
+    t90, _ = t90_us(SETTLED + [(2.0, 10.0), (2.5, 8.0), (3.0, 10.0)])
+    assert t90 == pytest.approx(2.75 - 1.0, abs=1e-9)
+
+
+def test_current_settled_before_the_ramp_ends_reads_zero():
+    t90, final = t90_us(SETTLED)
+    assert final == pytest.approx(10.0)
+    assert t90 == 0.0
+
+
+def test_exit_from_the_band_during_the_ramp_reads_zero():
+    t90, _ = t90_us(SETTLED + [(0.7, 10.0), (0.8, 13.0), (0.98, 10.0)])
+    assert t90 == 0.0
+
+
+def test_last_excursion_counts_whatever_its_size():
+    early_large = SETTLED + [(2.0, 10.0), (2.5, 15.0), (3.0, 10.0), (5.0, 10.0), (5.5, 12.0), (6.0, 10.0)]
+    early_small = SETTLED + [(2.0, 10.0), (2.5, 12.0), (3.0, 10.0), (5.0, 10.0), (5.5, 15.0), (6.0, 10.0)]
+    small_late, _ = t90_us(early_large)
+    large_late, _ = t90_us(early_small)
+    assert small_late == pytest.approx(5.75 - 1.0, abs=1e-9)
+    assert large_late == pytest.approx(5.9 - 1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("peak, expected", [(10.99, 0.0), (11.01, 4.0 + 0.1 * 0.01 / 1.01 - 1.0),
+                                            (9.01, 0.0), (8.99, 4.0 + 0.1 * 0.01 / 1.01 - 1.0)])
+def test_band_edge(peak, expected):
+    t90, final = t90_us(SETTLED + [(3.9, 10.0), (4.0, peak), (4.1, 10.0)])
+    assert final == pytest.approx(10.0)
+    assert t90 == pytest.approx(expected, abs=1e-9)
+
+
+def test_current_that_never_settles_reads_to_the_end():
+    time = grid() * 1e-6
+    current = 10e-6 * (1 + 0.2 * np.sin(2 * np.pi * time / 0.3e-6))
+    t90, _ = startup.settling(time, current)
+    assert t90 > 10.5e-6
+
+
+def test_dead_core_reads_its_tiny_final_value():
+    t90, final = t90_us([(0.0, 0.0), (12.0, 0.0)])
+    assert (t90, final) == (0.0, 0.0)
+
+
+# final value
+
+def test_final_value_is_the_time_weighted_mean_of_the_last_microsecond():
+    # twenty times more points in the second half, where a mean of the samples would read near 12
+    points = np.concatenate((grid(11.5), np.linspace(11.5, 12.0, 2001)))
+    time, current = piecewise([(0.0, 0.0), (3.0, 30.0), (11.0, 10.0), (11.5, 10.0), (11.501, 12.0)], points=points)
+    assert np.mean(current[time >= 11e-6]) * 1e6 > 11.8
+    assert startup.final_value(time, current) * 1e6 == pytest.approx(11.0, abs=2e-3)
+
+
+def test_final_value_window_starts_between_points():
+    points = np.array([0.0, 5.0, 10.7, 11.3, 12.0])
+    time, current = piecewise([(0.0, 0.0), (10.7, 0.0), (11.3, 6.0), (12.0, 6.0)], points=points)
+    # 0 to 6 uA over 10.7 to 11.3 us, so the window from 11 us sees 3 uA rising to 6 uA, then 6 uA
+    expected = (0.3 * (3.0 + 6.0) / 2 + 0.7 * 6.0) / 1.0
+    assert startup.final_value(time, current) * 1e6 == pytest.approx(expected, rel=1e-12)
+
+
+def test_waveform_shorter_than_the_window_fails():
+    with pytest.raises(startup.WaveformError, match="shorter"):
+        startup.final_value(*piecewise([(0.0, 1.0)], stop_us=0.5))
+
+
+@pytest.mark.parametrize("time, current, message", [
+    ([0.0, 1e-6, 1e-6, 2e-6], [0.0, 1.0, 1.0, 1.0], "does not rise"),
+    ([0.0, 2e-6, 1e-6, 3e-6], [0.0, 1.0, 1.0, 1.0], "does not rise"),
+    ([0.0, 1e-6, 2e-6], [0.0, np.nan, 1.0], "finite"),
+    ([0.0, 1e-6, 2e-6], [0.0, 1.0], "shape"),
+    ([0.0], [1.0], "two points"),
+])
+def test_bad_arrays_fail(time, current, message):
+    with pytest.raises(startup.WaveformError, match=message):
+        startup.settling(time, current)
+
+
+# waveform files
+
+def test_wrdata_file_reads_back(tmp_path):
+    time, current = piecewise(SETTLED)
+    write_wrdata(tmp_path / "ramp.txt", time, current)
+    read_time, read_current = startup.read_waveform(tmp_path / "ramp.txt")
+    assert np.allclose(read_time, time, rtol=1e-8) and np.allclose(read_current, current, rtol=1e-8)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(startup.WaveformError, match="no waveform"):
+        startup.read_waveform(tmp_path / "ramp.txt")
+
+
+def test_truncated_waveform_fails(tmp_path):
+    write_wrdata(tmp_path / "ramp.txt", *piecewise(SETTLED, stop_us=8.0))
+    with pytest.raises(startup.WaveformError, match="before"):
+        startup.read_waveform(tmp_path / "ramp.txt")
+
+
+def test_waveform_cut_within_a_line_fails(tmp_path):
+    write_wrdata(tmp_path / "ramp.txt", *piecewise(SETTLED))
+    text = (tmp_path / "ramp.txt").read_text()
+    (tmp_path / "ramp.txt").write_text(text[:-12])
+    with pytest.raises(startup.WaveformError, match="within a line"):
+        startup.read_waveform(tmp_path / "ramp.txt")
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace("e-06", "e-O6", 1), "not a number"),
+    (lambda text: text.replace("i(vsense)", "v(isnk0)"), "header"),
+    (lambda text: text.split("\n", 1)[1], "header"),
+    (lambda text: "", "header"),
+    (lambda text: text.splitlines()[0] + "\n", "0 points"),
+    (lambda text: text.replace("e-06", "e-06 1.0", 1), "columns"),
+])
+def test_garbled_waveform_fails(tmp_path, garble, message):
+    write_wrdata(tmp_path / "ramp.txt", *piecewise(SETTLED))
+    path = tmp_path / "ramp.txt"
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(startup.WaveformError, match=message):
+        startup.read_waveform(path)
+
+
+# decks
+
+def test_held_deck_holds_every_core_net_without_uic(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    held = startup.deck("held", "{vdd}", True, "held.txt", 1.08)
+    ramp = startup.deck("ramp", "pwl(0 0 1e-06 {vdd})", False, "ramp.txt", 1.08)
+    conditions = [line for line in held.splitlines() if line.startswith(".ic")]
+    assert len(conditions) == 1
+    assert sorted(conditions[0].split()[1:]) == sorted(
+        [f"v(xdut.{net})=1.08" for net in ("gp", "vcp", "pa")]
+        + [f"v(xdut.{net})=0" for net in ("na", "vcn", "xb", "db", "sb")])
+    assert "uic" not in held and ".ic" not in ramp
+    assert "tran 2e-08 1.2e-05" in held and "tran 2e-08 1.2e-05" in ramp
+
+
+# the command as signoff runs it, with a stand-in for ngspice
+
+@pytest.fixture
+def bench(tmp_path):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    stand_in = binary / "ngspice"
+    stand_in.write_text(f"#!/bin/sh\nexec {sys.executable} {ROOT / 'tests/cases/startup_ngspice.py'} \"$@\"\n")
+    stand_in.chmod(0o755)
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    folder = tmp_path / "run"
+    folder.mkdir()
+    environment = dict(os.environ, PATH=f"{binary}:{os.environ['PATH']}", STARTUP_CASES=str(cases),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.08", SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+
+    def run():
+        return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True,
+                              text=True)
+
+    write_wrdata(cases / "ramp.txt", *piecewise([(0.0, 0.0), (1.5, 0.0), (2.5, 9.0)]))
+    write_wrdata(cases / "held.txt", *piecewise([(0.0, 0.0), (0.5, 8.0)]))
+    return cases, folder, run
+
+
+def test_command_prints_three_figures(bench):
+    _, _, run = bench
+    result = run()
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"t90_us", "iref_ua", "held_iref_ua"}
+    assert float(figures["t90_us"]) == pytest.approx(2.4 - 1.0, rel=1e-5)
+    assert float(figures["iref_ua"]) == pytest.approx(9.0, rel=1e-6)
+    assert float(figures["held_iref_ua"]) == pytest.approx(8.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("breakage", ["ramp_exits", "held_exits", "held_missing", "ramp_truncated", "held_garbled"])
+def test_command_fails(bench, breakage):
+    cases, _, run = bench
+    name, fault = breakage.split("_")
+    if fault == "exits":
+        (cases / f"{name}.exit").write_text("1")
+    elif fault == "missing":
+        (cases / f"{name}.txt").unlink()
+    elif fault == "truncated":
+        write_wrdata(cases / f"{name}.txt", *piecewise([(0.0, 0.0), (0.5, 8.0)], stop_us=11.0))
+    else:
+        (cases / f"{name}.txt").write_text("time i(vsense)\n0 0\n6e-6 nan\n1.2e-5 1e-5\n")
+    result = run()
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_command_fails_on_a_waveform_left_from_an_earlier_run(bench):
+    cases, folder, run = bench
+    assert run().returncode == 0
+    (cases / "held.txt").unlink()
+    assert (folder / "held.txt").exists()
+    assert run().returncode != 0

@@ -1,0 +1,61 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from aalbiasprims import cells
+from aalbiasprims.checks import run
+from aalbiasprims.tile import Instance, Tile, bias_tile
+from aalbiasprims.views import write_views
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tile")
+    write_views(bias_tile, folder)
+    return folder
+
+
+def test_tile_netlist_holds_each_cell_once_and_its_ports_in_order(build):
+    text = (build / "spice" / "bias_tile.spice").read_text()
+    subckts = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert subckts[-1] == "bias_tile"
+    assert sorted(subckts[:-1]) == sorted({instance.cell.name for instance in bias_tile.instances})
+    assert ".subckt bias_tile VDD VSS isnk0" in text
+    assert "Xcore_rsil rm VSS VSS core_rsil" in text
+
+
+@pytest.mark.parametrize("check", ["lef_pins", "klayout_lvs"])
+def test_own_checks_pass_on_the_tile(build, check):
+    assert run(check, [build / "gds" / "bias_tile.gds"]) == []
+
+
+@pytest.mark.parametrize("gap, fails", [(0, True), (205, True), (210, False)])
+def test_metal3_of_two_nets_must_keep_the_spacing_rule(gap, fails):
+    metal3 = {"gp": [(0, 0, 610, 5000)], "vcp": [(610 + gap, 0, 1220 + gap, 5000)]}
+    if fails:
+        with pytest.raises(ValueError, match="nets gp and vcp"):
+            bias_tile._check_metal3(metal3)
+    else:
+        bias_tile._check_metal3(metal3)
+
+
+def test_tile_refuses_a_cell_placed_twice():
+    with pytest.raises(ValueError, match="placed twice"):
+        Tile("twice", ("VDD", "VSS"), below=((Instance(cells.bias_n), Instance(cells.bias_n)),), above=())
+
+
+def test_shorted_core_resistor_fails_klayout_lvs(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "aalbiasprims", copy / "aalbiasprims")
+    with open(ROOT / "tests/faults/reference_resistor_shorted.patch") as patch:
+        subprocess.run(["patch", "-p1", "-s"], cwd=copy, stdin=patch, check=True)
+    environment = {"PYTHONPATH": str(copy)}
+    command = [sys.executable, "-m", "aalbiasprims.views", "--build", str(copy / "build"), "core_rsil"]
+    subprocess.run(command, cwd=copy, check=True, env={**__import__("os").environ, **environment})
+    failures = run("klayout_lvs", [copy / "build" / "gds" / "core_rsil.gds"])
+    assert failures and "netlists don't match" in failures[0]
