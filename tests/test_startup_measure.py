@@ -53,6 +53,12 @@ def test_exit_from_the_band_during_the_ramp_reads_zero():
     assert t90 == 0.0
 
 
+def test_exit_from_the_band_just_after_the_ramp_reads_the_delay():
+    t90, _ = t90_us(SETTLED + [(0.7, 10.0), (0.8, 13.0), (1.13, 10.0)])
+    assert t90 == pytest.approx(0.8 + 0.33 * 2.0 / 3.0 - 1.0, abs=1e-9)
+    assert t90 > 0
+
+
 def test_last_excursion_counts_whatever_its_size():
     early_large = SETTLED + [(2.0, 10.0), (2.5, 15.0), (3.0, 10.0), (5.0, 10.0), (5.5, 12.0), (6.0, 10.0)]
     early_small = SETTLED + [(2.0, 10.0), (2.5, 12.0), (3.0, 10.0), (5.0, 10.0), (5.5, 15.0), (6.0, 10.0)]

@@ -1,0 +1,176 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RAMP_END = 1e-6
+STOP = 12e-6
+STEP = 20e-9
+WINDOW = 1e-6
+BAND = 0.1
+
+# core and cascode-bias nets and their voltage while the core is off
+HELD_AT_VDD = ("gp", "vcp", "pa")
+HELD_AT_ZERO = ("na", "vcn", "xb", "db", "sb")
+
+COLUMNS = ("time", "i(vsense)")
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def checked(time, current):
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape:
+        raise WaveformError(f"time and current differ in shape: {time.shape} against {current.shape}")
+    if time.size < 2:
+        raise WaveformError(f"a waveform needs two points or more, got {time.size}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise WaveformError("the waveform holds a value that is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not rise at every point")
+    return time, current
+
+
+def final_value(time, current, window=WINDOW):
+    """Time-weighted mean of the current over the last window of the waveform."""
+    time, current = checked(time, current)
+    start = time[-1] - window
+    if start < time[0]:
+        raise WaveformError(f"the waveform spans {time[-1] - time[0]:g} s, shorter than the {window:g} s window")
+    inside = time > start
+    times = np.concatenate(([start], time[inside]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside]))
+    return float(np.trapezoid(values, times) / window)
+
+
+def settling(time, current, ramp_end=RAMP_END, window=WINDOW, band=BAND):
+    """Settling time after the ramp and the final value.
+
+    The settling time is the last instant at which the current lies outside the band of
+    +-band around the final value, minus ramp_end, and 0 when the current stays in the band
+    from ramp_end on. A current exactly on the band's edge is inside.
+    """
+    time, current = checked(time, current)
+    final = final_value(time, current, window)
+    limit = band * abs(final)
+    outside = np.flatnonzero(np.abs(current - final) > limit)
+    if outside.size == 0:
+        return 0.0, final
+
+    last = outside[-1]
+    if last == time.size - 1:
+        instant = time[-1]
+    else:
+        # linear between the last point outside and the first inside, which lies on the same side
+        edge = final + np.sign(current[last] - final) * limit
+        fraction = (edge - current[last]) / (current[last + 1] - current[last])
+        instant = time[last] + fraction * (time[last + 1] - time[last])
+    return max(0.0, float(instant - ramp_end)), final
+
+
+def read_waveform(path, stop=STOP):
+    """Time and current columns of an ngspice wrdata file that reaches stop."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no waveform was written")
+    text = path.read_text(errors="replace")
+    if text and not text.endswith("\n"):
+        raise WaveformError(f"{path}: the file ends within a line")
+    lines = text.splitlines()
+    if not lines or tuple(lines[0].split()) != COLUMNS:
+        raise WaveformError(f"{path}: the first line is not the header {' '.join(COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise WaveformError(f"{path}:{number}: {len(fields)} columns, expected {len(COLUMNS)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: {len(rows)} points")
+    time, current = checked(*np.array(rows).T)
+    if time[-1] < stop * (1 - 1e-9):
+        raise WaveformError(f"{path}: the run ends at {time[-1]:g} s, before {stop:g} s")
+    return time, current
+
+
+def deck(title, supply, held, waveform, vdd):
+    lines = [
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f"vdd VDD 0 {supply}",
+        "vss VSS 0 0",
+        "vload load 0 0.6",
+        "vsense load isnk0 0",
+        "xdut VDD VSS isnk0 bias_tile",
+    ]
+    if held:
+        # no uic, so that the nets' resistive pieces follow in the initial operating point
+        nodes = [f"v(xdut.{net})={vdd}" for net in HELD_AT_VDD] + [f"v(xdut.{net})=0" for net in HELD_AT_ZERO]
+        lines.append(".ic " + " ".join(nodes))
+    # the default trapezoidal method makes the ammeter current ring from point to point
+    lines += [
+        ".options method=gear",
+        ".control",
+        # never take a transient operating point, whose end state need not be a DC solution
+        "optran 1 1 1 0 10u 0",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set num_threads=1",
+        f"tran {STEP:g} {STOP:g}",
+        f"wrdata {waveform} i(vsense)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    decks = {
+        "ramp": deck("bias_tile start-up from a 1 us supply ramp", f"pwl(0 0 {RAMP_END:g} {{vdd}})", False,
+                     "ramp.txt", vdd),
+        "held": deck("bias_tile start-up at constant supply from a held-off core", "{vdd}", True,
+                     "held.txt", vdd),
+    }
+    for name in decks:
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+
+    runs = {name: simulate(folder, name, text) for name, text in decks.items()}
+    failed = [name for name, run in runs.items() if run.wait() != 0]
+    if failed:
+        sys.exit(f"ngspice failed on {', '.join(failed)}; see {folder}")
+
+    try:
+        t90, final = settling(*read_waveform(folder / "ramp.txt"))
+        time, current = read_waveform(folder / "held.txt")
+        held = final_value(time, current)
+    except WaveformError as error:
+        sys.exit(str(error))
+    print(f"t90_us = {t90 * 1e6:.6g}")
+    print(f"iref_ua = {final * 1e6:.6g}")
+    print(f"held_iref_ua = {held * 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    main()

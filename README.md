@@ -1,12 +1,12 @@
 # aalbiasprims
 
-aalbiasprims is a Python library of typed layout primitives for the IHP SG13G2 process, and the bias and excitation tile for lock-in impedance front ends that is built from them. Each primitive is a frozen dataclass of device sizes, finger counts and matching style, checked when it is made. One call writes three views of a cell: a SPICE subcircuit, a GDS drawn with klayout.db and a LEF macro. Every device is sg13_lv_nmos or sg13_lv_pmos at 1.2 V, and later also rppd, rsil and cap_cmim.
+aalbiasprims is a Python library of typed layout primitives for the IHP SG13G2 process, and the bias and excitation tile for lock-in impedance front ends that is built from them. Each primitive is a frozen dataclass of device sizes, finger counts and matching style, checked when it is made. One call writes three views of a cell: a SPICE subcircuit, a GDS drawn with klayout.db and a LEF macro. Every device is sg13_lv_nmos, sg13_lv_pmos, rppd or rsil at 1.2 V, and later also cap_cmim.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make views` | writes `build/spice`, `build/gds` and `build/lef` for every cell in `aalbiasprims/cells.py` |
+| `make views` | writes `build/spice`, `build/gds` and `build/lef` for every cell in `aalbiasprims/cells.py` and for the tile in `aalbiasprims/tile.py` |
 | `make test` | runs pytest, then `signoff run signoff/bias_tile.toml` |
 | `make library` | merges the cells into `build/aalbiasprims.gds`, `.lef` and `.spice` |
 
@@ -16,30 +16,65 @@ aalbiasprims is a Python library of typed layout primitives for the IHP SG13G2 p
 
 The kit must be in `$PDK_ROOT/ihp-sg13g2`. The flow needs Python 3.10 or newer with klayout, numpy, sympy and pytest, ngspice, KLayout, Magic and Netgen, and the sign-off command `signoff`, which judges DRC, LVS, extraction, LEF, the committed views and the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not built or not met yet.
 
-## Cells
+## Primitives
 
-| cell | primitive | contents |
+| primitive | draws |
+|---|---|
+| `DeviceArray` | MOS fingers of several devices in rows, in the `common_centroid`, `interdigitated` or `row` pattern, each unit in a diffusion island that ends in dummies, closed by a guard ring |
+| `Mirror` | a simple current mirror on a `DeviceArray` |
+| `ResistorArray` | rppd or rsil units of the kit's PCells in one row with a dummy unit at each end, wired in series or in parallel, in a ptap ring |
+| `GuardRing` | a closed, contacted ptap or ntap ring with Metal1 over it |
+
+A unit is two fingers around a shared drain. Every unit of a matched array sits in a diffusion island of one or two units, which ends on both sides in a dummy finger at the array's pitch. Each device of a group then takes the same set of diffusion lengths to its islands' ends (SA and SB) per unit, and every finger has a poly neighbour on both sides at the same spacing. Two units share an island only where their sources are one net, and the two then mirror each other. The dummies' gates are tied to the rail by a Metal1 bus under each row, and their diffusion takes the island's source net. The SPICE view lists them as `XMdummy` (on the rail) or `XMdummy_NET`, and the dummy resistor units as `XRdummy` lines on the rail.
+
+Each array is closed by a guard ring of its own, ptap for NMOS and resistors and ntap in its NWell for PMOS. Ports are Metal3 trunks beside the array, labelled on 30/25 over a pin shape on 30/2. Every tie of a bus, track or ring to a trunk has two cuts in each via layer. The rings are plain contacted Activ in pSD or in NWell, with no substrate marker or label. Both LVS engines then read a ring as a wire to its rail and extract no tap device, so the netlists carry no ptap1 or ntap1.
+
+## Tile
+
+`bias_tile` holds the beta-multiplier current reference for now. Its cells sit in tiers above and below one routing channel. Each cell's Metal3 trunks run straight on to the channel, where a Via3 pair joins each to a Metal4 track of its net, and `VDD`, `VSS` and `isnk0` are the tile's pins on Metal4 at the channel's left end. The placement keeps the trunks of different nets apart, and the router refuses any Metal3 of two nets closer than the spacing rule. The tile's SPICE view is written from the same table of instances and nets, so LVS of the tile checks the routing. The design of the reference and its figures are in `doc/datasheet.rst`.
+
+| cell | contents |
+|---|---|
+| `core_pair` | NMOS pair 1:15 near weak inversion, common centroid, an island for each unit |
+| `core_mirror` | PMOS mirror of the core with its diode on the degenerated branch and the copy into the output |
+| `core_pcascode`, `core_ncascode` | cascodes of the core mirror's output, of the degenerated device, of the output diode and of `isnk0` |
+| `output_sink` | moderate-inversion output diode and its 1:2 copy into `isnk0` |
+| `bias_n`, `bias_p` | cascode bias (two stacked NMOS diodes for `vcn`, a PMOS diode for `vcp`) and the start-up pull-up |
+| `start_sense`, `start_inject` | start-up sense and injectors, and the sink of the `vcp` branch |
+| `core_rppd`, `core_rsil` | the core resistor, one rppd unit in series with 32 rsil units |
+| `sink_mirror`, `source_mirror` | library examples of the distribution mirrors, not yet in the tile |
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`, fed from `{vdd}`, that `signoff` runs on the extracted tile at every corner of the specification. `signoff sim signoff/bias_tile.toml BENCH --schematic` runs one on the schematic while designing.
+
+| bench | analysis | figures |
 |---|---|---|
-| `core_pair` | `DeviceArray` | NMOS 1:4 pair of the beta-multiplier, common centroid, an island for each unit because the two sources differ |
-| `sink_mirror` | `Mirror` | NMOS diode of 1 unit and four outputs of 2 units, 3 by 3 common centroid, an island for each unit |
-| `source_mirror` | `Mirror` | PMOS diode and two outputs of 2 units each, 3 rows of 2 units in common centroid, one island to a row |
+| `dc` | .op with `isnk0` at 0.6 V | `iref_ua`, `itotal_ua` |
+| `line` | .dc of `VDD` from 1.08 V to 1.32 V | `iref_change_pct`, and the degenerated device's drain at both ends |
+| `startup` | two ngspice runs by `benches/startup.py`: a 1 us supply ramp over 12 us, and a run at constant `VDD` from a held-off core and cascode bias | `t90_us`, `iref_ua`, `held_iref_ua` |
+| `psrr` | .ac on `VDD` | `psrr_db` at 1 kHz, and at 1 MHz |
+| `mc` | the `dc` operating point with mismatch, 40 fixed seeds | `iref_ua` |
 
-A unit is two fingers around a shared drain. Every unit of a matched array sits in a diffusion island of one or two units, which ends on both sides in a dummy finger at the array's pitch. Each device of a group then takes the same set of diffusion lengths to its islands' ends (SA and SB) per unit, and every finger has a poly neighbour on both sides at the same spacing. Two units share an island only where their sources are one net, and the two then mirror each other. The dummies' gates are tied to the rail by a Metal1 bus under each row, and their diffusion takes the island's source net. The SPICE view lists them as `XMdummy` (on the rail) or `XMdummy_NET`.
+## Design scripts
 
-Each array is closed by a guard ring of its own, ptap for NMOS and ntap in its NWell for PMOS. Ports are Metal3 trunks beside the array, labelled on 30/25 over a pin shape on 30/2. Every tie of a bus, track or ring to a trunk has two cuts in each via layer.
-
-The rings are plain contacted Activ in pSD or in NWell, with no substrate marker or label. Both LVS engines then read a ring as a wire to its rail and extract no tap device, so the netlists carry no ptap1 or ntap1, and a ptap1 line would make the kit's KLayout LVS fail.
+| script | does |
+|---|---|
+| `python -m aalbiasprims.design.resistor_ratio OHMS` | simulates one rppd and one rsil unit as extracted at -40 C, 27 C and 125 C and the three resistor corners, and splits a resistor for the least spread of T/R |
+| `python -m aalbiasprims.design.reference` | the mismatch budget of the reference, each stage's sigma at its sizes and the area that its share needs |
 
 ## Own checks
 
-Run as `python -m aalbiasprims.checks NAME GDS... [--netlist FILE]`, and on every cell in pytest. Each check takes the matched groups that it expects from the cell's SPICE view (`build/spice/CELL.spice` beside `build/gds/CELL.gds`, or `--netlist`), where a group is two or more devices of one model on one gate net, and a device whose drain and source are one net is a dummy. A group that the layout lacks fails.
+Run as `python -m aalbiasprims.checks NAME GDS... [--netlist FILE]`, and on every cell in pytest. Each check takes the matched groups that it expects from the cell's SPICE view (`build/spice/CELL.spice` beside `build/gds/CELL.gds`, or `--netlist`), where a group is two or more devices of one model on one gate net, or the units of a resistor array, and a device whose drain and source are one net is a dummy. A group that the layout lacks fails.
 
 | check | holds |
 |---|---|
 | `lef_pins` | every LEF pin equals a GDS label in name, layer and box, and the reverse, and the cell has pins |
-| `centroids` | the gate centroids of the devices of each group lie less than 2.5 nm (half the 5 nm grid) apart in x and in y, each device has the netlist's finger count, and every row starts and ends with a dummy |
-| `surroundings` | each device of a group has the same SA and SB pairs per unit as the others, and every finger of a group has a gate on both sides at one common spacing |
-| `guard_rings` | each group lies alone in the hole of exactly one closed tap ring of its kind, contacted under Metal1 along all four sides with no gap over 1 um between contacts, and tied by metal to a label of the group's bulk net, and no active MOS lies outside a ring |
+| `centroids` | the gate centroids of the devices of each MOS group lie less than 2.5 nm (half the 5 nm grid) apart in x and in y, each device has the netlist's finger count, and every row starts and ends with a dummy |
+| `surroundings` | each device of a MOS group has the same SA and SB pairs per unit as the others, and every finger of a group has a gate on both sides at one common spacing |
+| `guard_rings` | each group lies alone in the hole of exactly one closed tap ring of its kind, contacted under Metal1 along all four sides with no gap over 1 um between contacts, and tied by metal to a label of the group's bulk net, and no active device lies outside a ring |
 | `klayout_lvs` | the kit's KLayout LVS matches the cell against its netlist |
 
-`signoff` runs LVS with Magic and Netgen. The kit's KLayout LVS, which the requirements name, is run by `klayout_lvs` as a stand-in, and that gap stays open as a `tool:` row in `signoff/pending`.
+`centroids` and `surroundings` fail a cell that has no matched MOS group, so pytest runs them on the matched cells only. Around devices of no matched group (`bias_n`, `bias_p`), `guard_rings` checks only that they lie in a ring's hole, not the ring's sides or tie, a known gap that pytest lists as expected failures. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
+
+`signoff` runs LVS with Magic and Netgen. The kit's KLayout LVS, which the requirements name, is run by `klayout_lvs` as a stand-in, and that gap stays open as a `tool:` row in `signoff/pending`. Netgen merges the series units of a resistor array and compares no resistor sizes, so a wrong unit count passes `signoff`'s lvs and is caught by `klayout_lvs`, which compares the merged length.
