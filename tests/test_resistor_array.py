@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import sys
 from collections import Counter
 
 import pytest
@@ -267,3 +270,13 @@ def test_klayout_lvs_counts_the_units(tmp_path):
     netlist = ResistorArray("rppd_series", "rppd", 0.5, 4.0, 4).netlist()
     failures = run("klayout_lvs", [views(tmp_path, SHORT, netlist=netlist)], run_dir=tmp_path / "runs")
     assert len(failures) == 1 and "don't match" in failures[0]
+
+
+def test_loading_the_kit_cells_leaves_the_shared_temp_folder_alone(tmp_path):
+    # the kit's library writes and removes a preprocessed module under a fixed name in the temp
+    # folder, which broke a build that ran beside another; a file of that name must survive
+    sentinel = tmp_path / "via_stack_code_pre.py"
+    sentinel.write_text("# stands for another build's file\n")
+    code = "from aalbiasprims.primitives.resistor_array import load_kit_cells; load_kit_cells()"
+    subprocess.run([sys.executable, "-c", code], check=True, env={**os.environ, "TMPDIR": str(tmp_path)})
+    assert sentinel.read_text() == "# stands for another build's file\n"

@@ -1,5 +1,6 @@
 import re
 import sys
+import tempfile
 from dataclasses import dataclass
 from functools import lru_cache
 
@@ -46,7 +47,15 @@ def load_kit_cells():
     for path in (python, python / "pycell4klayout-api/source/python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+    # the kit's library writes its preprocessed modules under fixed names in the temp folder and
+    # removes them, so two builds at once break each other; each import gets a folder of its own
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+        finally:
+            tempfile.tempdir = saved
 
 
 @lru_cache(maxsize=None)
