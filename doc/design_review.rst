@@ -29,8 +29,8 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - An rppd-only beta-multiplier cannot hold 7 to 13 uA over corners and temperature.
      - serious
      - The core resistor is rppd in series with rsil, split from the models at three temperatures.
-     - The ``dc`` bench before and after layout, and the crossing corners.
-     - no
+     - The ``dc`` bench on the schematic and after extraction at every corner and temperature (7.30 uA to 12.14 uA extracted), and at the six crossing corners (``doc/crossings.rst``). ``test_core_resistor_is_the_split_that_resistor_ratio_chooses``.
+     - yes
    * - 4
      - Nested guard rings hide a deleted segment, because the group stays inside the other ring.
      - serious
@@ -47,26 +47,26 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - ``t90_us`` goes negative when the core settles before the ramp ends.
      - serious
      - The figure is referred to the end of the ramp and is 0 when the current stays in band (see also S2).
-     - ``signoff sim`` of ``startup`` at the fast corner, and a test of the measure on an early waveform.
-     - no
+     - ``startup`` at the fast corner in CI (0 at 27 C and 125 C), and the early-settling cases of ``tests/test_startup_measure.py``.
+     - yes
    * - 7
      - The phase command, ``weights.py`` and ``resistor_ratio.py`` pick a greatest or least and could pass on missing or truncated input.
      - serious
      - The phase command requires all nine runs; all three get order and missing-input tests.
-     - Cases with a deleted and a truncated raw file, and the extreme value placed first and last.
-     - no
+     - Cases with a deleted and a truncated raw file, and the extreme value placed first and last. ``tests/test_resistor_ratio.py`` holds the order, hand-solution and missing-model cases of ``resistor_ratio.py``. The phase command and ``weights.py`` wait for the driver.
+     - in part
    * - 8
      - The requirements name the kit's KLayout LVS, and ``signoff`` runs Magic and Netgen.
      - serious
      - The kit's ``run_lvs.py`` runs on every cell as a stand-in, and the gap stays open as a ``tool:`` row.
-     - ``klayout_lvs`` on every cell in pytest. The resistor-short fault must fail it too once the reference exists.
-     - in part
+     - ``klayout_lvs`` on every cell and on ``bias_tile`` in pytest, and ``test_shorted_core_resistor_fails_klayout_lvs`` with the ``reference_resistor_shorted`` patch, which ``signoff`` catches by lvs.
+     - yes
    * - 9
      - With every current scaled by the reference, a 13 uA reference would take the tile past 60 uA.
      - minor
      - Core at 2 x 5 uA, outputs as 1:2 copies and 1.25 uA cascode bias.
-     - ``dc.itotal_ua`` at every corner and temperature.
-     - no
+     - ``dc.itotal_ua`` at every corner and temperature, 20.3 uA at most for the reference alone. The whole tile waits for the distribution tree and the driver.
+     - in part
    * - 10
      - Complementary phases cross at VDD/2, so both switches of a pair are partly off at each edge and the cascoded source leaves saturation.
      - minor
@@ -82,9 +82,9 @@ The plan of the library and the tile was reviewed before design work by reviewer
    * - 12
      - With only the PMOS mirror cascoded, the drain of the degenerated core device follows the supply, and the line row is not shown to hold.
      - serious
-     - The NMOS pair is cascoded too.
-     - The ``line`` bench at slow, -40 C and 125 C, printing that drain voltage.
-     - no
+     - The degenerated device is cascoded too.
+     - The ``line`` bench at every corner and temperature, which prints that drain voltage at 1.08 V and 1.32 V (0.412 V and 0.422 V at slow and -40 C) and a change of 2.07% at most.
+     - yes
    * - 13
      - ``signoff`` runs a command bench once per corner, so a phase command that sweeps nine points itself would run 27 transients.
      - serious
@@ -94,15 +94,15 @@ The plan of the library and the tile was reviewed before design work by reviewer
    * - S1
      - The only start-up test is a fast supply ramp, which can start the core through its own capacitance. A core held off at a constant 1.08 V, with the cascode bias branches off too, may stay dead while both start-up rows pass.
      - serious
-     - Not built yet. The start-up bench must add a transient at constant VDD from the off state at every corner and temperature, and ``isnk0`` must reach 7 to 13 uA. The start-up circuit must also set up the cascode bias.
-     - Listed in ``signoff/pending`` under ``startup_time`` and ``startup_final``.
-     - no
+     - The start-up bench adds a transient at constant VDD from the off state at every corner and temperature, and ``isnk0`` must reach 7 to 13 uA. The start-up circuit injects into the core's PMOS gate and into ``vcp``, so it also sets up the cascode bias.
+     - ``startup.held_iref_ua`` at every corner and temperature (row startup_held) and at the six crossing corners.
+     - yes
    * - S2
      - Defined by the last exit from the band, ``t90_us`` reads 0 for a core that starts late and rises into the band once, and it under-reports an overshoot.
      - serious
-     - Not built yet. ``t90_us`` is the last instant outside the band minus the end of the ramp, and 0 only if the current is in band from the end of the ramp on. It is tested with a late monotonic start and with an overshoot.
-     - Listed in ``signoff/pending`` under ``startup_time``.
-     - no
+     - ``t90_us`` is the last instant outside the band minus the end of the ramp, and 0 only if the current is in band from the end of the ramp on.
+     - The late-start, overshoot and band-edge cases of ``tests/test_startup_measure.py``, and row startup_time.
+     - yes
    * - S3
      - The PMOS outputs ``isrc0`` and ``isrc1`` were neither sized nor measured for matching. An 8 um2 device misses the 3% three-sigma row once its gm/Id is above about 9 /V (``three_sigma_pct`` of ``aalbiasprims.design.matching`` with the kit's PMOS coefficients), which a weakly inverted mirror reaches.
      - serious
@@ -113,14 +113,14 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - The extracted netlist drops the rsil model's contact-end resistance (``postsim=1``), and Magic adds about 15 Ohm per contact with no temperature coefficient, so a 0.5 um by 10 um unit reads 13% high at -40 C. A core resistor sized on schematic units takes the 7.41 uA low end of the probe to about 6.6 uA after extraction.
      - serious
      - ``resistor_ratio.py`` and the centring of the current use units as extracted, and long units keep the contacts' share small.
-     - The ``dc`` bench after extraction at -40 C, and a test of the unit model against ``signoff extract`` of one unit. Neither exists before the reference.
-     - no
+     - The ``dc`` bench after extraction at -40 C (7.30 uA at slow), and the tests of the unit model against ``signoff extract`` of one rsil and one rppd unit in ``tests/test_resistor_ratio.py``.
+     - yes
    * - T2
      - With the probe's sizes, the output stage and the PMOS copy alone give the reference current about 1.4% sigma from mismatch, so a 1% row can't be met without gate area that the budget did not carry.
      - serious
      - The row ``iref_mismatch`` holds sigma over mean to 1.5%, with a budget for each stage (pair 0.8%, core PMOS mirror 0.5%, PMOS copy 0.4%, NMOS diode and output 0.6%) and 2300 um2 for the reference core.
-     - ``mc.iref_ua`` at 40 samples in CI and 300 samples at each review. Listed in ``signoff/pending`` under ``iref_mismatch``.
-     - no
+     - ``mc.iref_ua`` at 40 samples in CI (1.00%), and ``test_every_stage_of_the_tile_meets_its_share`` on the budget of ``aalbiasprims.design.reference``. The 300-sample run comes with the distribution tree.
+     - in part
    * - T3
      - The extracted netlist renumbers devices, so an ``fft`` bench that reads vds against vdss fails every run and crashes under the ``middle_weight_halved`` fault, which is no catch.
      - serious
@@ -137,8 +137,8 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - ``.ic`` in a deck applies to every transient in it, so the ramp run would also start from the held-off state, and a final value taken at the end of a short run can hide a late start.
      - minor
      - The held-off run is an ngspice process of its own, and the ramp run lasts 12 us with its final value the mean of the last 1 us.
-     - The ``startup`` bench's tests with a late start and an overshoot.
-     - no
+     - ``benches/startup.py`` runs the two decks as two processes, and ``tests/test_startup_measure.py`` holds the late start, the overshoot and the mean of the last 1 us.
+     - yes
    * - T6
      - In a shared strip a finger's SA grows with its place, so an ABBA row gives A and B different sets of diffusion lengths.
      - minor
