@@ -22,13 +22,13 @@ core_pcascode = DeviceArray(
 # nmos cascodes of the degenerated device, the output diode and isnk0
 core_ncascode = DeviceArray(
     "core_ncascode", "nmos", finger_width=4.0, finger_length=1.0,
-    devices=(Device("mcore", "gp", "vcn", "db", 4), Device("mdiode", "go", "vcn", "od", 2),
+    devices=(Device("mcore", "gp", "vcn", "db", 2), Device("mdiode", "go", "vcn", "od", 2),
              Device("mout", "isnk0", "vcn", "o0", 4)),
     pattern="common_centroid", rows=2)
 
 # moderate-inversion output diode and the 1:2 copy into isnk0
 output_sink = DeviceArray(
-    "output_sink", "nmos", finger_width=2.0, finger_length=10.0,
+    "output_sink", "nmos", finger_width=3.0, finger_length=10.0,
     devices=(Device("mdiode", "od", "go", "VSS", 2), Device("mout", "o0", "go", "VSS", 4)),
     pattern="common_centroid", rows=3, island_units=2)
 
@@ -48,14 +48,14 @@ bias_p = DeviceArray(
 # copies of the core nmos gate: the vcp sink and the start-up sense
 start_sense = DeviceArray(
     "start_sense", "nmos", finger_width=1.2, finger_length=2.4,
-    devices=(Device("mbias", "vcp", "na", "VSS", 2), Device("msense", "su", "na", "VSS", 2)),
-    pattern="common_centroid")
+    devices=(Device("mbias", "vcp", "na", "VSS", 4), Device("msense", "su", "na", "VSS", 4)),
+    pattern="common_centroid", rows=2)
 
 # start-up injectors into the core pmos gate and the pmos cascode bias
 start_inject = DeviceArray(
     "start_inject", "nmos", finger_width=1.2, finger_length=1.2,
-    devices=(Device("mcore", "gp", "su", "VSS", 2), Device("mbias", "vcp", "su", "VSS", 2)),
-    pattern="common_centroid")
+    devices=(Device("mcore", "gp", "su", "sb", 2), Device("mbias", "vcp", "su", "sb", 2)),
+    pattern="common_centroid", rows=2)
 
 # core resistor, rppd in series with rsil, the split that aalbiasprims.design.resistor_ratio
 # chooses for CORE_OHMS as extracted at typ and 27 C (a test holds the two together)

@@ -8,9 +8,12 @@ from .layout import Drawing, via_pair
 from .primitives.device_array import pitches
 from .tech import DBU_UM, rule, to_dbu
 
-# chosen: space between cell outlines, and between the channel and the cells next to it
+# chosen: space between cell outlines, between the channel and the cells next to it, and the width
+# of the supply tracks, wide so that the return currents of the cells move the reference's ground little
 GAP = 2000
 CHANNEL_MARGIN = 1000
+SUPPLY_WIDTH = 2000
+SUPPLIES = ("VDD", "VSS")
 
 
 @dataclass(frozen=True)
@@ -97,8 +100,12 @@ class Tile:
     def track_pitch(self):
         return pitches().trunk_pitch
 
+    def track_width(self, net):
+        return SUPPLY_WIDTH if net in SUPPLIES else pitches().trunk_width
+
     def channel_height(self):
-        return len(self.nets) * self.track_pitch() + 2 * CHANNEL_MARGIN
+        space = self.track_pitch() - pitches().trunk_width
+        return sum(self.track_width(net) + space for net in self.nets) + 2 * CHANNEL_MARGIN
 
     def trunk_band(self, cell):
         """x range of a cell's trunks from its outline's left edge, with a trunk pitch each side."""
@@ -176,8 +183,12 @@ class Tile:
         return sorted(self.nets, key=lambda net: rank.get(tuple(sorted(sides[net])), 1))
 
     def track_y(self):
-        return {net: CHANNEL_MARGIN + place * self.track_pitch() + self.track_pitch() // 2
-                for place, net in enumerate(self.track_order())}
+        space = self.track_pitch() - pitches().trunk_width
+        centres, y = {}, CHANNEL_MARGIN + space // 2
+        for net in self.track_order():
+            centres[net] = y + self.track_width(net) // 2
+            y += self.track_width(net) + space
+        return centres
 
     # routing
 
@@ -221,22 +232,27 @@ class Tile:
                 metal3.setdefault(net, []).append((x - half, min(low, ty0), x + half, max(high, ty1)))
                 via_pair(drawing, "Via3", x, y)
                 reach[net].append(x)
-        self._check_metal3(metal3)
+        self._check_spacing(metal3, "Metal3")
 
         left = min(x for x, _ in self.placement.values())
+        metal4 = {}
         for net, xs in reach.items():
             if not xs:
                 raise ValueError(f"net {net} reaches no cell")
-            y = track_y[net]
+            y, width = track_y[net], self.track_width(net)
             start = left if net in self.ports else min(xs) - pitch.pad_half_width
-            drawing.rect("Metal4", start, y - half, max(xs) + pitch.pad_half_width, y + half)
+            box = (start, y - width // 2, max(xs) + pitch.pad_half_width, y + width // 2)
+            drawing.rect("Metal4", *box)
+            metal4[net] = [box]
             if net in self.ports:
-                drawing.pin(net, "Metal4", left, y - half, left + pitch.trunk_width, y + half)
+                drawing.pin(net, "Metal4", left, y - width // 2, left + pitch.trunk_width, y + width // 2)
+        self._check_spacing(metal4, "Metal4")
         return drawing
 
-    def _check_metal3(self, metal3):
+    def _check_spacing(self, shapes, layer):
+        """Refuse shapes of two nets on one layer that touch or come closer than the spacing rule."""
         space = rule("Mn.b")
-        regions = {net: db.Region([db.Box(*box) for box in boxes]).merged() for net, boxes in metal3.items()}
+        regions = {net: db.Region([db.Box(*box) for box in boxes]).merged() for net, boxes in shapes.items()}
         names = sorted(regions)
         for place, net in enumerate(names):
             for other in names[place + 1:]:
@@ -244,7 +260,7 @@ class Tile:
                 touch = regions[net] & regions[other]
                 if not touch.is_empty() or not near.is_empty():
                     where = (touch.bbox() if not touch.is_empty() else near.polygons().bbox())
-                    raise ValueError(f"nets {net} and {other}: Metal3 closer than {space} nm at {where}")
+                    raise ValueError(f"nets {net} and {other}: {layer} closer than {space} nm at {where}")
 
     # views
 

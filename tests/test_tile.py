@@ -34,14 +34,15 @@ def test_own_checks_pass_on_the_tile(build, check):
     assert run(check, [build / "gds" / "bias_tile.gds"]) == []
 
 
+@pytest.mark.parametrize("layer", ["Metal3", "Metal4"])
 @pytest.mark.parametrize("gap, fails", [(0, True), (205, True), (210, False)])
-def test_metal3_of_two_nets_must_keep_the_spacing_rule(gap, fails):
-    metal3 = {"gp": [(0, 0, 610, 5000)], "vcp": [(610 + gap, 0, 1220 + gap, 5000)]}
+def test_two_nets_must_keep_the_spacing_rule(layer, gap, fails):
+    shapes = {"gp": [(0, 0, 610, 5000)], "vcp": [(610 + gap, 0, 1220 + gap, 5000)]}
     if fails:
-        with pytest.raises(ValueError, match="nets gp and vcp"):
-            bias_tile._check_metal3(metal3)
+        with pytest.raises(ValueError, match=f"nets gp and vcp: {layer} closer"):
+            bias_tile._check_spacing(shapes, layer)
     else:
-        bias_tile._check_metal3(metal3)
+        bias_tile._check_spacing(shapes, layer)
 
 
 def test_tile_refuses_a_cell_placed_twice():

@@ -234,7 +234,7 @@ def group_failures(extractions, check_group):
     return failures
 
 
-def check_files(paths, check_cells, netlist=None):
+def check_files(paths, check_cells, netlist=None, loader=None):
     """Run a check on every GDS, with the netlist beside it or the one given for a single GDS."""
     paths = [str(path) for path in paths]
     if not paths:
@@ -244,7 +244,7 @@ def check_files(paths, check_cells, netlist=None):
     failures = []
     for path in paths:
         try:
-            extractions, found = load(path, netlist)
+            extractions, found = (loader or load)(path, netlist)
             found += check_cells(extractions)
         except CheckError as error:
             found = [str(error)]

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from aalbiasprims.checks import netlist as spice
-from aalbiasprims.checks.extract import draws_gates, extract, matched_groups, reached_labels
+from aalbiasprims.checks.extract import check_files, draws_gates, extract, matched_groups, reached_labels
 from aalbiasprims.checks.layout import CheckError, read_gds, region
 from aalbiasprims.checks.netlist import device_name
 from aalbiasprims.tech import METALS
@@ -327,17 +327,4 @@ def load(path, netlist=None):
 
 
 def check(paths, netlist=None):
-    paths = [str(path) for path in paths]
-    if not paths:
-        return ["no GDS file given"]
-    if netlist is not None and len(paths) > 1:
-        return ["give one GDS with an explicit netlist"]
-    failures = []
-    for path in paths:
-        try:
-            cells, found = load(path, netlist)
-            found += check_cells(cells)
-        except CheckError as error:
-            found = [str(error)]
-        failures += [f"{path}: {message}" for message in found]
-    return failures
+    return check_files(paths, check_cells, netlist, loader=load)

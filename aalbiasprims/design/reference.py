@@ -72,8 +72,15 @@ def pair_sigma_pct(figures, first_area, second_area, path=None):
     return 100 * loop_gain(figures) * math.sqrt(variance)
 
 
-def operating_point(netlist):
-    """gm/Id of every stage device and I R of the core, from one .op of the tile at tt and 27 C."""
+# the row's corner, and the slow cold corner where I R is least and the current nearest its lower limit
+CORNERS = {"tt": ("tt", "typ", 27, 1.2), "slow_cold": ("ss", "wcs", -40, 1.08)}
+
+
+def operating_point(netlist, corner="tt"):
+    """gm/Id of every stage device and I R of the core, from one .op of the tile at a corner."""
+    if corner not in CORNERS:
+        raise ValueError(f"corner: {corner!r} is not one of {', '.join(CORNERS)}")
+    process, resistors, temperature, supply = CORNERS[corner]
     reads = []
     for stage in STAGES:
         for name in (stage.first, stage.second):
@@ -83,15 +90,17 @@ def operating_point(netlist):
             path = f"@n.xdut.x{stage.cell}.xm{name}.n{model}"
             reads.append(f"let {key}_gmid = {path}[gm] / abs({path}[ids])\nprint {key}_gmid")
     deck = f"""operating point of the reference for its mismatch budget
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
+.lib cornerMOSlv.lib mos_{process}
+.lib cornerRES.lib res_{resistors}
 .include {Path(netlist).resolve()}
-vdd VDD 0 1.2
+.temp {temperature}
+vdd VDD 0 {supply}
 vss VSS 0 0
 vout out 0 0.6
 vsink out isnk0 0
 xdut VDD VSS isnk0 bias_tile
 .control
+optran 1 0 1 0 10u 0
 op
 let ir = v(xdut.sb)
 print ir
@@ -138,14 +147,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aalbiasprims.design.reference")
     parser.add_argument("netlist", nargs="?", default="build/spice/bias_tile.spice")
     args = parser.parse_args(argv)
-    figures = operating_point(args.netlist)
-    rows = budget(figures)
-    print(f"I R of the core at tt, 27 C: {figures['ir'] * 1000:.1f} mV, loop gain {loop_gain(figures):.1f} /V")
-    print(f"{'stage':24} {'budget %':>9} {'sigma %':>8} {'gm/Id':>6} {'area um2':>9} {'least um2':>10}")
-    for row in rows:
-        print(f"{row['stage']:24} {row['budget_pct']:9.2f} {row['sigma_pct']:8.2f} {row['gm_over_id']:6.1f} "
-              f"{row['area_um2']:9.1f} {row['least_area_um2']:10.1f}")
-    print(f"{'sum in quadrature':24} {math.sqrt(sum(s.budget_pct ** 2 for s in STAGES)):9.2f} {total_pct(rows):8.2f}")
+    for corner, (process, resistors, temperature, supply) in CORNERS.items():
+        figures = operating_point(args.netlist, corner)
+        rows = budget(figures)
+        print(f"{corner} ({process}, res {resistors}, {temperature} C, {supply} V): I R {figures['ir'] * 1000:.1f} mV, "
+              f"loop gain {loop_gain(figures):.1f} /V")
+        print(f"{'stage':24} {'budget %':>9} {'sigma %':>8} {'gm/Id':>6} {'area um2':>9} {'least um2':>10}")
+        for row in rows:
+            print(f"{row['stage']:24} {row['budget_pct']:9.2f} {row['sigma_pct']:8.2f} {row['gm_over_id']:6.1f} "
+                  f"{row['area_um2']:9.1f} {row['least_area_um2']:10.1f}")
+        print(f"{'sum in quadrature':24} {math.sqrt(sum(s.budget_pct ** 2 for s in STAGES)):9.2f} "
+              f"{total_pct(rows):8.2f}\n")
     return 0
 
 

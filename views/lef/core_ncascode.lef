@@ -10,13 +10,13 @@ MACRO core_ncascode
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN core_ncascode 0 0 ;
-  SIZE 40.725 BY 12.630 ;
+  SIZE 34.615 BY 12.630 ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 38.740 0.135 39.350 6.715 ;
+        RECT 32.630 0.135 33.240 6.715 ;
     END
   END VSS
   PIN db
@@ -24,7 +24,7 @@ MACRO core_ncascode
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 34.190 2.600 34.800 9.620 ;
+        RECT 28.080 3.420 28.690 9.620 ;
     END
   END db
   PIN go
@@ -32,7 +32,7 @@ MACRO core_ncascode
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 35.100 4.650 35.710 9.210 ;
+        RECT 28.990 4.650 29.600 9.210 ;
     END
   END go
   PIN gp
@@ -40,7 +40,7 @@ MACRO core_ncascode
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 33.280 3.010 33.890 10.030 ;
+        RECT 27.170 3.830 27.780 10.030 ;
     END
   END gp
   PIN isnk0
@@ -48,7 +48,7 @@ MACRO core_ncascode
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 36.920 3.830 37.530 8.390 ;
+        RECT 30.810 3.010 31.420 8.390 ;
     END
   END isnk0
   PIN o0
@@ -56,7 +56,7 @@ MACRO core_ncascode
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 37.830 3.420 38.440 7.980 ;
+        RECT 31.720 2.600 32.330 7.980 ;
     END
   END o0
   PIN od
@@ -64,7 +64,7 @@ MACRO core_ncascode
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 36.010 4.240 36.620 8.800 ;
+        RECT 29.900 4.240 30.510 8.800 ;
     END
   END od
   PIN vcn
@@ -72,22 +72,22 @@ MACRO core_ncascode
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 32.370 5.915 32.980 11.295 ;
+        RECT 26.260 5.915 26.870 11.295 ;
     END
   END vcn
   OBS
     LAYER Metal1 ;
-      RECT 0.100 0.100 40.625 0.460 ;
+      RECT 0.100 0.100 34.515 0.460 ;
       RECT 0.100 0.460 0.460 12.170 ;
-      RECT 0.100 12.170 40.625 12.530 ;
+      RECT 0.100 12.170 34.515 12.530 ;
       RECT 1.415 1.790 1.625 5.750 ;
       RECT 1.415 6.880 1.625 10.840 ;
-      RECT 1.710 1.350 39.395 1.610 ;
-      RECT 1.710 6.440 39.395 6.700 ;
+      RECT 1.710 1.350 33.285 1.610 ;
+      RECT 1.710 6.440 33.285 6.700 ;
       RECT 2.795 1.790 3.005 5.750 ;
       RECT 2.795 6.880 3.005 10.840 ;
-      RECT 3.090 5.930 33.025 6.190 ;
-      RECT 3.090 11.020 33.025 11.280 ;
+      RECT 3.090 5.930 26.915 6.190 ;
+      RECT 3.090 11.020 26.915 11.280 ;
       RECT 4.175 1.790 4.385 5.750 ;
       RECT 4.175 6.880 4.385 10.840 ;
       RECT 5.555 1.790 5.765 5.750 ;
@@ -124,35 +124,25 @@ MACRO core_ncascode
       RECT 23.885 6.880 24.095 10.840 ;
       RECT 25.265 1.790 25.475 5.750 ;
       RECT 25.265 6.880 25.475 10.840 ;
-      RECT 25.855 1.790 26.065 5.750 ;
-      RECT 25.855 6.880 26.065 10.840 ;
-      RECT 27.235 1.790 27.445 5.750 ;
-      RECT 27.235 6.880 27.445 10.840 ;
-      RECT 28.615 1.790 28.825 5.750 ;
-      RECT 28.615 6.880 28.825 10.840 ;
-      RECT 29.995 1.790 30.205 5.750 ;
-      RECT 29.995 6.880 30.205 10.840 ;
-      RECT 31.375 1.790 31.585 5.750 ;
-      RECT 31.375 6.880 31.585 10.840 ;
-      RECT 40.265 0.460 40.625 12.170 ;
+      RECT 34.155 0.460 34.515 12.170 ;
     LAYER Metal2 ;
-      RECT 1.330 2.645 34.845 2.845 ;
-      RECT 1.330 3.055 33.935 3.255 ;
-      RECT 1.330 3.465 38.485 3.665 ;
-      RECT 1.330 3.875 37.575 4.075 ;
-      RECT 1.330 4.285 36.665 4.485 ;
-      RECT 1.330 4.695 35.755 4.895 ;
-      RECT 1.330 7.735 38.485 7.935 ;
-      RECT 1.330 8.145 37.575 8.345 ;
-      RECT 1.330 8.555 36.665 8.755 ;
-      RECT 1.330 8.965 35.755 9.165 ;
-      RECT 1.330 9.375 34.845 9.575 ;
-      RECT 1.330 9.785 33.935 9.985 ;
-      RECT 32.325 5.955 33.025 6.165 ;
-      RECT 32.325 11.045 33.025 11.255 ;
-      RECT 38.695 0.175 39.395 0.385 ;
-      RECT 38.695 1.375 39.395 1.585 ;
-      RECT 38.695 6.465 39.395 6.675 ;
+      RECT 1.330 2.645 32.375 2.845 ;
+      RECT 1.330 3.055 31.465 3.255 ;
+      RECT 1.330 3.465 28.735 3.665 ;
+      RECT 1.330 3.875 27.825 4.075 ;
+      RECT 1.330 4.285 30.555 4.485 ;
+      RECT 1.330 4.695 29.645 4.895 ;
+      RECT 1.330 7.735 32.375 7.935 ;
+      RECT 1.330 8.145 31.465 8.345 ;
+      RECT 1.330 8.555 30.555 8.755 ;
+      RECT 1.330 8.965 29.645 9.165 ;
+      RECT 1.330 9.375 28.735 9.575 ;
+      RECT 1.330 9.785 27.825 9.985 ;
+      RECT 26.215 5.955 26.915 6.165 ;
+      RECT 26.215 11.045 26.915 11.255 ;
+      RECT 32.585 0.175 33.285 0.385 ;
+      RECT 32.585 1.375 33.285 1.585 ;
+      RECT 32.585 6.465 33.285 6.675 ;
   END
 END core_ncascode
 

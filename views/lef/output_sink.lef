@@ -10,13 +10,13 @@ MACRO output_sink
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN output_sink 0 0 ;
-  SIZE 69.405 BY 11.720 ;
+  SIZE 69.405 BY 14.720 ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 66.510 0.135 67.120 8.685 ;
+        RECT 66.510 0.135 67.120 11.185 ;
     END
   END VSS
   PIN go
@@ -24,7 +24,7 @@ MACRO output_sink
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 64.690 3.915 65.300 10.385 ;
+        RECT 64.690 4.915 65.300 13.385 ;
     END
   END go
   PIN o0
@@ -32,7 +32,7 @@ MACRO output_sink
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 67.420 2.625 68.030 9.505 ;
+        RECT 67.420 3.125 68.030 12.005 ;
     END
   END o0
   PIN od
@@ -40,58 +40,58 @@ MACRO output_sink
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 65.600 3.035 66.210 9.095 ;
+        RECT 65.600 3.535 66.210 11.595 ;
     END
   END od
   OBS
     LAYER Metal1 ;
       RECT 0.100 0.100 69.305 0.460 ;
-      RECT 0.100 0.460 0.460 11.260 ;
-      RECT 0.100 11.260 69.305 11.620 ;
-      RECT 1.415 1.790 1.625 3.750 ;
-      RECT 1.415 4.880 1.625 6.840 ;
-      RECT 1.415 7.970 1.625 9.930 ;
+      RECT 0.100 0.460 0.460 14.260 ;
+      RECT 0.100 14.260 69.305 14.620 ;
+      RECT 1.415 1.790 1.625 4.750 ;
+      RECT 1.415 5.880 1.625 8.840 ;
+      RECT 1.415 9.970 1.625 12.930 ;
       RECT 1.710 1.350 67.165 1.610 ;
-      RECT 1.710 4.440 67.165 4.700 ;
-      RECT 1.710 7.530 67.165 7.790 ;
-      RECT 11.795 1.790 12.005 3.750 ;
-      RECT 11.795 4.880 12.005 6.840 ;
-      RECT 11.795 7.970 12.005 9.930 ;
-      RECT 12.090 3.930 65.345 4.190 ;
-      RECT 12.090 7.020 65.345 7.280 ;
-      RECT 12.090 10.110 65.345 10.370 ;
-      RECT 22.175 1.790 22.385 3.750 ;
-      RECT 22.175 4.880 22.385 6.840 ;
-      RECT 22.175 7.970 22.385 9.930 ;
-      RECT 32.555 1.790 32.765 3.750 ;
-      RECT 32.555 4.880 32.765 6.840 ;
-      RECT 32.555 7.970 32.765 9.930 ;
-      RECT 42.935 1.790 43.145 3.750 ;
-      RECT 42.935 4.880 43.145 6.840 ;
-      RECT 42.935 7.970 43.145 9.930 ;
-      RECT 53.315 1.790 53.525 3.750 ;
-      RECT 53.315 4.880 53.525 6.840 ;
-      RECT 53.315 7.970 53.525 9.930 ;
-      RECT 63.695 1.790 63.905 3.750 ;
-      RECT 63.695 4.880 63.905 6.840 ;
-      RECT 63.695 7.970 63.905 9.930 ;
-      RECT 68.945 0.460 69.305 11.260 ;
+      RECT 1.710 5.440 67.165 5.700 ;
+      RECT 1.710 9.530 67.165 9.790 ;
+      RECT 11.795 1.790 12.005 4.750 ;
+      RECT 11.795 5.880 12.005 8.840 ;
+      RECT 11.795 9.970 12.005 12.930 ;
+      RECT 12.090 4.930 65.345 5.190 ;
+      RECT 12.090 9.020 65.345 9.280 ;
+      RECT 12.090 13.110 65.345 13.370 ;
+      RECT 22.175 1.790 22.385 4.750 ;
+      RECT 22.175 5.880 22.385 8.840 ;
+      RECT 22.175 9.970 22.385 12.930 ;
+      RECT 32.555 1.790 32.765 4.750 ;
+      RECT 32.555 5.880 32.765 8.840 ;
+      RECT 32.555 9.970 32.765 12.930 ;
+      RECT 42.935 1.790 43.145 4.750 ;
+      RECT 42.935 5.880 43.145 8.840 ;
+      RECT 42.935 9.970 43.145 12.930 ;
+      RECT 53.315 1.790 53.525 4.750 ;
+      RECT 53.315 5.880 53.525 8.840 ;
+      RECT 53.315 9.970 53.525 12.930 ;
+      RECT 63.695 1.790 63.905 4.750 ;
+      RECT 63.695 5.880 63.905 8.840 ;
+      RECT 63.695 9.970 63.905 12.930 ;
+      RECT 68.945 0.460 69.305 14.260 ;
     LAYER Metal2 ;
-      RECT 1.330 2.260 67.165 2.460 ;
-      RECT 1.330 2.670 68.075 2.870 ;
-      RECT 1.330 3.080 66.255 3.280 ;
-      RECT 1.330 5.555 67.165 5.755 ;
-      RECT 1.330 5.965 68.075 6.165 ;
-      RECT 1.330 8.440 67.165 8.640 ;
-      RECT 1.330 8.850 66.255 9.050 ;
-      RECT 1.330 9.260 68.075 9.460 ;
-      RECT 64.645 3.955 65.345 4.165 ;
-      RECT 64.645 7.045 65.345 7.255 ;
-      RECT 64.645 10.135 65.345 10.345 ;
+      RECT 1.330 2.760 67.165 2.960 ;
+      RECT 1.330 3.170 68.075 3.370 ;
+      RECT 1.330 3.580 66.255 3.780 ;
+      RECT 1.330 7.055 67.165 7.255 ;
+      RECT 1.330 7.465 68.075 7.665 ;
+      RECT 1.330 10.940 67.165 11.140 ;
+      RECT 1.330 11.350 66.255 11.550 ;
+      RECT 1.330 11.760 68.075 11.960 ;
+      RECT 64.645 4.955 65.345 5.165 ;
+      RECT 64.645 9.045 65.345 9.255 ;
+      RECT 64.645 13.135 65.345 13.345 ;
       RECT 66.465 0.175 67.165 0.385 ;
       RECT 66.465 1.375 67.165 1.585 ;
-      RECT 66.465 4.465 67.165 4.675 ;
-      RECT 66.465 7.555 67.165 7.765 ;
+      RECT 66.465 5.465 67.165 5.675 ;
+      RECT 66.465 9.555 67.165 9.765 ;
   END
 END output_sink
 

@@ -10,13 +10,13 @@ MACRO start_inject
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN start_inject 0 0 ;
-  SIZE 34.175 BY 4.740 ;
+  SIZE 21.265 BY 7.030 ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 31.280 0.135 31.890 2.105 ;
+        RECT 19.280 0.135 19.890 3.915 ;
     END
   END VSS
   PIN gp
@@ -24,15 +24,23 @@ MACRO start_inject
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 30.370 2.225 30.980 2.515 ;
+        RECT 16.550 2.225 17.160 5.215 ;
     END
   END gp
+  PIN sb
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 17.460 1.815 18.070 4.395 ;
+    END
+  END sb
   PIN su
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 29.460 3.115 30.070 3.405 ;
+        RECT 15.640 3.115 16.250 5.695 ;
     END
   END su
   PIN vcp
@@ -40,44 +48,51 @@ MACRO start_inject
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 32.190 2.635 32.800 2.925 ;
+        RECT 18.370 2.635 18.980 4.805 ;
     END
   END vcp
   OBS
     LAYER Metal1 ;
-      RECT 0.100 0.100 34.075 0.460 ;
-      RECT 0.100 0.460 0.460 4.280 ;
-      RECT 0.100 4.280 34.075 4.640 ;
+      RECT 0.100 0.100 21.165 0.460 ;
+      RECT 0.100 0.460 0.460 6.570 ;
+      RECT 0.100 6.570 21.165 6.930 ;
       RECT 1.415 1.790 1.625 2.950 ;
-      RECT 1.710 1.350 31.935 1.610 ;
+      RECT 1.415 4.080 1.625 5.240 ;
+      RECT 1.710 1.350 19.935 1.610 ;
+      RECT 1.710 3.640 19.935 3.900 ;
       RECT 2.995 1.790 3.205 2.950 ;
-      RECT 3.290 3.130 30.115 3.390 ;
+      RECT 2.995 4.080 3.205 5.240 ;
+      RECT 3.290 3.130 16.295 3.390 ;
+      RECT 3.290 5.420 16.295 5.680 ;
       RECT 4.575 1.790 4.785 2.950 ;
+      RECT 4.575 4.080 4.785 5.240 ;
       RECT 6.155 1.790 6.365 2.950 ;
+      RECT 6.155 4.080 6.365 5.240 ;
       RECT 7.735 1.790 7.945 2.950 ;
+      RECT 7.735 4.080 7.945 5.240 ;
       RECT 8.325 1.790 8.535 2.950 ;
+      RECT 8.325 4.080 8.535 5.240 ;
       RECT 9.905 1.790 10.115 2.950 ;
+      RECT 9.905 4.080 10.115 5.240 ;
       RECT 11.485 1.790 11.695 2.950 ;
+      RECT 11.485 4.080 11.695 5.240 ;
       RECT 13.065 1.790 13.275 2.950 ;
+      RECT 13.065 4.080 13.275 5.240 ;
       RECT 14.645 1.790 14.855 2.950 ;
-      RECT 15.235 1.790 15.445 2.950 ;
-      RECT 16.815 1.790 17.025 2.950 ;
-      RECT 18.395 1.790 18.605 2.950 ;
-      RECT 19.975 1.790 20.185 2.950 ;
-      RECT 21.555 1.790 21.765 2.950 ;
-      RECT 22.145 1.790 22.355 2.950 ;
-      RECT 23.725 1.790 23.935 2.950 ;
-      RECT 25.305 1.790 25.515 2.950 ;
-      RECT 26.885 1.790 27.095 2.950 ;
-      RECT 28.465 1.790 28.675 2.950 ;
-      RECT 33.715 0.460 34.075 4.280 ;
+      RECT 14.645 4.080 14.855 5.240 ;
+      RECT 20.805 0.460 21.165 6.570 ;
     LAYER Metal2 ;
-      RECT 1.330 1.860 31.935 2.060 ;
-      RECT 1.330 2.270 31.025 2.470 ;
-      RECT 1.330 2.680 32.845 2.880 ;
-      RECT 29.415 3.155 30.115 3.365 ;
-      RECT 31.235 0.175 31.935 0.385 ;
-      RECT 31.235 1.375 31.935 1.585 ;
+      RECT 1.330 1.860 18.115 2.060 ;
+      RECT 1.330 2.270 17.205 2.470 ;
+      RECT 1.330 2.680 19.025 2.880 ;
+      RECT 1.330 4.150 18.115 4.350 ;
+      RECT 1.330 4.560 19.025 4.760 ;
+      RECT 1.330 4.970 17.205 5.170 ;
+      RECT 15.595 3.155 16.295 3.365 ;
+      RECT 15.595 5.445 16.295 5.655 ;
+      RECT 19.235 0.175 19.935 0.385 ;
+      RECT 19.235 1.375 19.935 1.585 ;
+      RECT 19.235 3.665 19.935 3.875 ;
   END
 END start_inject
 

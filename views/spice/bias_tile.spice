@@ -44,9 +44,9 @@ XRdummy2 VSS VSS VSS rsil w=0.5u l=40u b=0 m=1
 .ends core_rsil
 
 .subckt output_sink go od VSS o0
-XMmdiode od go VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=4
-XMmout o0 go VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=8
-XMdummy VSS VSS VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=6
+XMmdiode od go VSS VSS sg13_lv_nmos w=3u l=10u ng=1 m=4
+XMmout o0 go VSS VSS sg13_lv_nmos w=3u l=10u ng=1 m=8
+XMdummy VSS VSS VSS VSS sg13_lv_nmos w=3u l=10u ng=1 m=6
 .ends output_sink
 
 .subckt core_rppd sb rm VSS
@@ -70,11 +70,11 @@ XMdummy_pc pc VDD pc VDD sg13_lv_pmos w=4u l=1u ng=1 m=8
 .ends core_pcascode
 
 .subckt core_ncascode vcn gp db go od isnk0 o0 VSS
-XMmcore gp vcn db VSS sg13_lv_nmos w=4u l=1u ng=1 m=8
+XMmcore gp vcn db VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
 XMmdiode go vcn od VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
 XMmout isnk0 vcn o0 VSS sg13_lv_nmos w=4u l=1u ng=1 m=8
-XMdummy_db db VSS db VSS sg13_lv_nmos w=4u l=1u ng=1 m=8
 XMdummy_o0 o0 VSS o0 VSS sg13_lv_nmos w=4u l=1u ng=1 m=8
+XMdummy_db db VSS db VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
 XMdummy_od od VSS od VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
 .ends core_ncascode
 
@@ -88,9 +88,9 @@ XMdummy_y y VDD y VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=2
 .ends bias_p
 
 .subckt start_sense na vcp VSS su
-XMmbias vcp na VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=4
-XMmsense su na VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=4
-XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=8
+XMmbias vcp na VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=8
+XMmsense su na VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=8
+XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=16
 .ends start_sense
 
 .subckt bias_n vcn xb VSS
@@ -100,10 +100,10 @@ XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
 XMdummy_xb xb VSS xb VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
 .ends bias_n
 
-.subckt start_inject su gp VSS vcp
-XMmcore gp su VSS VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=4
-XMmbias vcp su VSS VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=4
-XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=8
+.subckt start_inject su gp sb vcp VSS
+XMmcore gp su sb VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=4
+XMmbias vcp su sb VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=4
+XMdummy_sb sb VSS sb VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=8
 .ends start_inject
 
 .subckt bias_tile VDD VSS isnk0
@@ -117,5 +117,5 @@ Xcore_ncascode vcn gp db go od isnk0 o0 VSS core_ncascode
 Xbias_p gp vcn VDD vcp y su bias_p
 Xstart_sense na vcp VSS su start_sense
 Xbias_n vcn xb VSS bias_n
-Xstart_inject su gp VSS vcp start_inject
+Xstart_inject su gp sb vcp VSS start_inject
 .ends bias_tile
