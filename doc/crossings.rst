@@ -6,7 +6,7 @@ The corners that CI runs (tt, slow and fast) tie process, supply and passives to
 Reference
 ---------
 
-``dc`` and ``startup`` ran on the extracted tile at commit 6253870 with
+``dc`` and ``startup`` ran on the extracted tile at commit a1ed65f with
 
 .. code-block:: sh
 
@@ -27,39 +27,39 @@ Every row that the two benches print was met at all 18 points, so no crossing wa
      - ``held_iref_ua``
    * - slow_cold (ss, 1.08 V, wcs)
      - -40 / 27 / 125
-     - 7.303 / 7.773 / 8.323
-     - 11.92 / 12.66 / 13.56
-     - 0.547 / 0.301 / 0.173
-     - 7.304 / 7.773 / 8.324
+     - 7.618 / 7.957 / 8.387
+     - 12.56 / 13.18 / 13.98
+     - 1.257 / 0.820 / 0.384
+     - 7.618 / 7.957 / 8.387
    * - fast_hot_low (ff, 1.08 V, bcs)
      - -40 / 27 / 125
-     - 10.25 / 10.76 / 11.95
-     - 16.84 / 17.67 / 19.74
-     - 0.054 / 0.032 / 0
-     - 10.25 / 10.76 / 11.95
+     - 10.47 / 10.91 / 11.65
+     - 17.62 / 18.40 / 19.75
+     - 0.384 / 0.292 / 0
+     - 10.47 / 10.91 / 11.65
    * - slow_low_passives (ss, 1.2 V, bcs)
      - -40 / 27 / 125
-     - 9.949 / 10.56 / 11.33
-     - 16.23 / 17.21 / 18.48
-     - 0.254 / 0.150 / 0.077
-     - 9.946 / 10.56 / 11.33
+     - 10.28 / 10.76 / 11.40
+     - 17.01 / 17.90 / 19.06
+     - 0.724 / 0.548 / 0.260
+     - 10.28 / 10.77 / 11.40
    * - fast_high_passives (ff, 1.2 V, wcs)
      - -40 / 27 / 125
-     - 7.689 / 8.043 / 9.114
-     - 12.67 / 13.27 / 15.23
-     - 0.181 / 0 / 0
-     - 7.689 / 8.043 / 9.114
+     - 7.841 / 8.140 / 8.709
+     - 13.30 / 13.86 / 14.98
+     - 0.302 / 0.258 / 0
+     - 7.841 / 8.140 / 8.709
    * - sf (1.2 V, typ)
      - -40 / 27 / 125
-     - 8.625 / 9.104 / 9.768
-     - 14.13 / 14.90 / 16.04
-     - 0.327 / 0.214 / 0
-     - 8.625 / 9.104 / 9.768
+     - 8.883 / 9.269 / 9.785
+     - 14.82 / 15.53 / 16.51
+     - 0.459 / 0.391 / 0.093
+     - 8.883 / 9.269 / 9.785
    * - fs (1.2 V, typ)
      - -40 / 27 / 125
-     - 8.718 / 9.139 / 9.980
-     - 14.28 / 14.97 / 16.44
-     - 0.270 / 0.026 / 0
-     - 8.718 / 9.140 / 9.980
+     - 8.896 / 9.261 / 9.817
+     - 14.93 / 15.60 / 16.62
+     - 0.440 / 0.377 / 0
+     - 8.896 / 9.261 / 9.817
 
-The lowest reference current of all, 7.303 uA, is at slow_cold and -40 C, the same point as the CI corner slow at -40 C, 4.3% above the 7 uA limit. The highest of the crossings, 11.95 uA at fast_hot_low and 125 C, stays below the 12.14 uA of the CI corner fast at 125 C. The whole run took 2 minutes 9 seconds on 6 cores.
+The lowest reference current of all, 7.618 uA, and the longest start-up, 1.26 us, are at slow_cold and -40 C, the same point as the CI corner slow at -40 C. The highest of the crossings, 11.65 uA at fast_hot_low and 125 C, stays below the 11.71 uA of the CI corner fast at 125 C. The whole run took about 2 minutes on 6 cores.

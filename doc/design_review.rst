@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, whose figures are quoted here as that reading gave them (T1 from ``signoff extract`` of one rsil unit and two ``.op`` runs), and R1 to R3 from a review of the landed foundation.
+The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, whose figures are quoted here as that reading gave them (T1 from ``signoff extract`` of one rsil unit and two ``.op`` runs), R1 to R3 from a review of the landed foundation, and U1 to U7 from a fourth reading by one fresh reviewer of the changes that the reference brought to the plan (the reference as designed, and the tile's floorplan and routing). That reviewer had the requirements, the plan, the changes and the schematic of the tile as it stood at commit 4649b11, ran ngspice on it (135 operating points, and mismatch runs of 150 to 500 samples), and worked the routing from its written rules.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - An rppd-only beta-multiplier cannot hold 7 to 13 uA over corners and temperature.
      - serious
      - The core resistor is rppd in series with rsil, split from the models at three temperatures.
-     - The ``dc`` bench on the schematic and after extraction at every corner and temperature (7.30 uA to 12.14 uA extracted), and at the six crossing corners (``doc/crossings.rst``). ``test_core_resistor_is_the_split_that_resistor_ratio_chooses``.
+     - The ``dc`` bench on the schematic and after extraction at every corner and temperature (7.62 uA to 11.71 uA extracted), and at the six crossing corners (``doc/crossings.rst``). ``test_core_resistor_is_the_split_that_resistor_ratio_chooses``.
      - yes
    * - 4
      - Nested guard rings hide a deleted segment, because the group stays inside the other ring.
@@ -65,7 +65,7 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - With every current scaled by the reference, a 13 uA reference would take the tile past 60 uA.
      - minor
      - Core at 2 x 5 uA, outputs as 1:2 copies and 1.25 uA cascode bias.
-     - ``dc.itotal_ua`` at every corner and temperature, 20.3 uA at most for the reference alone. The whole tile waits for the distribution tree and the driver.
+     - ``dc.itotal_ua`` at every corner and temperature, 20.1 uA at most for the reference alone. The whole tile waits for the distribution tree and the driver.
      - in part
    * - 10
      - Complementary phases cross at VDD/2, so both switches of a pair are partly off at each edge and the cascoded source leaves saturation.
@@ -83,7 +83,7 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - With only the PMOS mirror cascoded, the drain of the degenerated core device follows the supply, and the line row is not shown to hold.
      - serious
      - The degenerated device is cascoded too.
-     - The ``line`` bench at every corner and temperature, which prints that drain voltage at 1.08 V and 1.32 V (0.412 V and 0.422 V at slow and -40 C) and a change of 2.07% at most.
+     - The ``line`` bench at every corner and temperature, which prints that drain voltage at 1.08 V and 1.32 V (0.394 V and 0.404 V at slow and -40 C) and a change of 0.75% at most.
      - yes
    * - 13
      - ``signoff`` runs a command bench once per corner, so a phase command that sweeps nine points itself would run 27 transients.
@@ -113,13 +113,13 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - The extracted netlist drops the rsil model's contact-end resistance (``postsim=1``), and Magic adds about 15 Ohm per contact with no temperature coefficient, so a 0.5 um by 10 um unit reads 13% high at -40 C. A core resistor sized on schematic units takes the 7.41 uA low end of the probe to about 6.6 uA after extraction.
      - serious
      - ``resistor_ratio.py`` and the centring of the current use units as extracted, and long units keep the contacts' share small.
-     - The ``dc`` bench after extraction at -40 C (7.30 uA at slow), and the tests of the unit model against ``signoff extract`` of one rsil and one rppd unit in ``tests/test_resistor_ratio.py``.
+     - The ``dc`` bench after extraction at -40 C (7.62 uA at slow), and the tests of the unit model against ``signoff extract`` of one rsil and one rppd unit in ``tests/test_resistor_ratio.py``.
      - yes
    * - T2
      - With the probe's sizes, the output stage and the PMOS copy alone give the reference current about 1.4% sigma from mismatch, so a 1% row can't be met without gate area that the budget did not carry.
      - serious
      - The row ``iref_mismatch`` holds sigma over mean to 1.5%, with a budget for each stage (pair 0.8%, core PMOS mirror 0.5%, PMOS copy 0.4%, NMOS diode and output 0.6%) and 2300 um2 for the reference core.
-     - ``mc.iref_ua`` at 40 samples in CI (1.00%), and ``test_every_stage_of_the_tile_meets_its_share`` on the budget of ``aalbiasprims.design.reference``. The 300-sample run comes with the distribution tree.
+     - ``mc.iref_ua`` at 40 samples in CI (0.89%), and ``test_every_stage_of_the_tile_meets_its_share`` on the budget of ``aalbiasprims.design.reference``. The 300-sample run comes with the distribution tree.
      - in part
    * - T3
      - The extracted netlist renumbers devices, so an ``fft`` bench that reads vds against vdss fails every run and crashes under the ``middle_weight_halved`` fault, which is no catch.
@@ -163,3 +163,45 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - Every unit of a matched array sits in an island of one unit, or of two units on one source, that ends in a dummy finger at the array's pitch. The ``surroundings`` check compares the sets per unit and the gate spacings.
      - ``surroundings`` on every cell in ``tests/test_cells.py``, ``test_unit_one_place_off_fails``, ``test_dummy_one_grid_step_off_fails`` and ``test_every_device_of_a_group_has_the_same_surroundings_per_unit``.
      - yes
+   * - U1
+     - Mismatch spread of the reference grows at the slow corner, -40 C and 1.08 V, where I R falls from 88 mV to 67 mV: sigma over mean was 1.51% (300 samples) and 1.48% (500 samples) on the schematic, on the 1.5% of row iref_mismatch, with the pair at 1.13%, the output sink at 0.77%, and the core PMOS mirror and the ``vcp`` sink at about 0.5% each because the core mirror sat 12 mV inside triode. The budget covered tt only.
+     - serious
+     - The ``vcp`` sink was doubled, which takes the core mirror 59 mV into saturation there and the ``vcp`` branch out of the spread, and the output sink grew to 120 um2 and 240 um2. ``aalbiasprims.design.reference`` prints the budget at tt and at that corner (0.97% and 1.26% predicted). The pair stays at 0.99% there, over its 0.8% share, because a larger pair runs deeper in weak inversion and lowers I R with it (a pair of 64 um2 and 960 um2 gave 0.91% on the schematic). Three sigma at that corner fits in the 8.8% margin that the corner leaves to 7 uA.
+     - ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` after extraction (1.33%), row iref_mismatch at tt in CI, and ``test_every_stage_of_the_tile_meets_its_share`` at tt.
+     - yes
+   * - U2
+     - Devices out of saturation that the change called saturated: at slow and -40 C the core mirror 12 mV and the NMOS core cascode 5 mV inside triode, at ss, bcs, 125 C and 1.08 V the cascode over the degenerated device 91 mV inside, and the diode-side NMOS cascode up to 131 mV inside at the fast corner and 125 C.
+     - minor
+     - The core mirror now has 59 mV and the NMOS core cascode 8 mV at slow and -40 C, and the smaller core cascode lowers the degenerated device's drain. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, the core cascode stays 69 mV inside triode, and the diode-side cascode of the wide-swing connection runs up to 164 mV inside triode at the fast corner and 125 C. The datasheet says so. The line change is 0.75% at most.
+     - Row line at every corner and temperature. The margins come from operating points of the schematic and no bench holds them.
+     - in part
+   * - U3
+     - The start-up injectors were not off once the core ran: at ff, wcs, 125 C and 1.32 V they drew 0.2 uA from the core's PMOS gate, and the start-up path 0.53 uA in all, over its 0.5 uA.
+     - minor
+     - The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. They draw 0.01 uA at the fast corner and 125 C, and the pull-up 0.13 uA. The start-up at slow and -40 C now takes 1.26 us after the ramp, against 0.55 us before.
+     - Rows startup_time, startup_final and startup_held, and operating points of the schematic for the leakage.
+     - in part
+   * - U4
+     - The new routing drops the plan's rule that keeps the clock lines and ``exc`` away from the reference's gate lines and off matched arrays. A 2 MHz phase coupled through 5 fF would put 35 mV to 44 mV on ``vcn`` and ``vcp`` and spikes of 3 uA on ``isnk0``.
+     - minor
+     - Not built yet, because the tile has no clock line. The router is to keep clock and ``exc`` tracks apart from ``gp``, ``vcp``, ``vcn`` and ``na`` and their trunks off matched arrays, and to name any net that breaks this, when the driver joins the tile.
+     - None yet. It comes with the driver, whose routing it concerns.
+     - no
+   * - U5
+     - The core pair's source and the bottom of the core resistor reach ``VSS`` through one minimum-width Metal4 track, so return current of the tile between their two taps adds to I R.
+     - minor
+     - ``VDD`` and ``VSS`` run on 2 um tracks. The extracted netlist holds the tracks' resistance, so today's figures include it. A star point is not drawn.
+     - The ``dc`` bench after extraction. The effect of the later blocks' return currents waits for them.
+     - in part
+   * - U6
+     - The router's own check covered Metal3 only.
+     - minor
+     - The router also refuses Metal4 of two nets closer than the spacing rule.
+     - ``test_two_nets_must_keep_the_spacing_rule`` at 0, 205 and 210 nm on Metal3 and Metal4.
+     - yes
+   * - U7
+     - The reference alone takes 13,400 um2 against about 7,700 um2 budgeted for its parts, so the whole tile would exceed the 20,000 um2 stretch row, and the total current scaled to the fast corner and 125 C comes near the 60 uA stretch row.
+     - minor
+     - No fix yet. The tile's floorplan is to be budgeted again when the distribution tree and the driver are placed (a second channel, or rotated cells). Both stretch rows print their figures.
+     - ``bias_tile.area_um2`` (13,594 um2) and ``dc.itotal_ua`` (20.1 uA at most for the reference).
+     - in part
