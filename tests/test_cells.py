@@ -93,13 +93,7 @@ def test_checks_miss_no_group_when_the_buses_are_gone(tmp_path, name):
         assert any(f"group {group}: no fingers of" in failure for failure in failures), (check, failures)
 
 
-# listed miss: a ring around devices of no matched group is checked for its hole only, so a
-# bare side or a cut tie there passes the ring check (lvs still sees an untied ring)
-UNMATCHED_RING = pytest.mark.xfail(strict=True, reason="guard_rings judges sides and ties of matched groups only")
-
-
-@pytest.mark.parametrize("name", [name if name in MATCHED else pytest.param(name, marks=UNMATCHED_RING)
-                                  for name in MOS])
+@pytest.mark.parametrize("name", MOS)
 @pytest.mark.parametrize("drop, says", [(ring_tie, "no metal path"), (ring_right_side, "right side")])
 def test_guard_rings_fails_a_cut_tie_or_a_bare_side(tmp_path, name, drop, says):
     failures = run("guard_rings", [damaged(tmp_path, CELLS[name], drop)])

@@ -128,8 +128,9 @@ def check_ring(extraction, name, tap, area, others, devices):
             if problem:
                 failures.append(f"{name}: the {side} side of the {tap} ring at {ring.bbox()} {problem}")
 
-    bulks = sorted(set().union(*(extraction.subckt.bulks[device] for device in devices)))
-    unbulked = [device for device in devices if not extraction.subckt.bulks[device]]
+    known = extraction.subckt.bulks if extraction.subckt else {}
+    bulks = sorted(set().union(*(known.get(device, set()) for device in devices)))
+    unbulked = [device for device in devices if not known.get(device)]
     if unbulked:
         failures.append(f"{name}: the netlist gives {', '.join(map(device_name, unbulked))} no bulk net")
     elif len(bulks) != 1:
@@ -272,10 +273,23 @@ def check_cell(extraction, units=()):
     for kind, tap in TAP.items():
         loose = [finger for finger in extraction.fingers
                  if finger.kind == kind and not finger.dummy and finger.device not in grouped]
+        ringed = []
         for finger in loose:
             if unringed(extraction, tap, [finger.polygon]):
                 failures.append(f"cell {extraction.cell}: {device_name(finger.device)} finger at "
                                 f"{finger.polygon.bbox()} is not inside a {tap} ring")
+            else:
+                ringed.append(finger)
+
+        # a ring around devices of no group ties their bulk, so it is held to a group's ring rules
+        for ring in extraction.taps[TAP_KINDS[tap]].each():
+            inside = [finger for finger in ringed
+                      if any((db.Region(finger.polygon) - db.Region(hole)).is_empty() for hole in holes(ring))]
+            if inside:
+                area = extraction.activ.interacting(gate_region(inside)).bbox()
+                devices = sorted({finger.device for finger in inside})
+                name = f"cell {extraction.cell}: {kind} {', '.join(map(device_name, devices))}"
+                failures += check_ring(extraction, name, tap, area, regions, devices)
     for unit in units:
         if not unit.dummy and unit.model not in resistor_groups and unringed(extraction, RESISTOR_TAP, [unit.body]):
             failures.append(f"cell {extraction.cell}: {unit.model} unit at {unit.body.bbox()} is not inside "

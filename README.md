@@ -31,7 +31,7 @@ Each array is closed by a guard ring of its own, ptap for NMOS and resistors and
 
 ## Tile
 
-`bias_tile` holds the beta-multiplier current reference for now. Its cells sit in tiers above and below one routing channel. Each cell's Metal3 trunks run straight on to the channel, where a Via3 pair joins each to a Metal4 track of its net, and `VDD`, `VSS` and `isnk0` are the tile's pins on Metal4 at the channel's left end. The placement keeps the trunks of different nets apart, and the router refuses any Metal3 of two nets closer than the spacing rule. The tile's SPICE view is written from the same table of instances and nets, so LVS of the tile checks the routing. The design of the reference and its figures are in `doc/datasheet.rst`.
+`bias_tile` holds the beta-multiplier current reference for now. Its cells sit in tiers above and below one routing channel. Each cell's Metal3 trunks run straight on to the channel, where a Via3 pair joins each to a Metal4 track of its net, and `VDD`, `VSS` and `isnk0` are the tile's pins on Metal4 at the channel's left end. The supply tracks are 2 um wide. The placement keeps the trunks of different nets apart, and the router refuses any Metal3 or Metal4 of two nets closer than the spacing rule. The tile's SPICE view is written from the same table of instances and nets, so LVS of the tile checks the routing. The design of the reference and its figures are in `doc/datasheet.rst`.
 
 | cell | contents |
 |---|---|
@@ -75,6 +75,6 @@ Run as `python -m aalbiasprims.checks NAME GDS... [--netlist FILE]`, and on ever
 | `guard_rings` | each group lies alone in the hole of exactly one closed tap ring of its kind, contacted under Metal1 along all four sides with no gap over 1 um between contacts, and tied by metal to a label of the group's bulk net, and no active device lies outside a ring |
 | `klayout_lvs` | the kit's KLayout LVS matches the cell against its netlist |
 
-`centroids` and `surroundings` fail a cell that has no matched MOS group, so pytest runs them on the matched cells only. Around devices of no matched group (`bias_n`, `bias_p`), `guard_rings` checks only that they lie in a ring's hole, not the ring's sides or tie, a known gap that pytest lists as expected failures. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
+`centroids` and `surroundings` fail a cell that has no matched MOS group, so pytest runs them on the matched cells only. Devices of no matched group (`bias_n`, `bias_p`) must lie in a ring's hole, and that ring is held to the same sides and tie as a group's. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
 
 `signoff` runs LVS with Magic and Netgen. The kit's KLayout LVS, which the requirements name, is run by `klayout_lvs` as a stand-in, and that gap stays open as a `tool:` row in `signoff/pending`. Netgen merges the series units of a resistor array and compares no resistor sizes, so a wrong unit count passes `signoff`'s lvs and is caught by `klayout_lvs`, which compares the merged length.
