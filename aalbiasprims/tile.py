@@ -194,7 +194,7 @@ class Tile:
 
     @cached_property
     def routing(self):
-        """Top-level shapes and pins, after a check that no two nets' Metal3 meet."""
+        """Top-level shapes and pins, after a check that no two nets meet in Metal3 or Metal4."""
         pitch = pitches()
         drawing = Drawing(self.name)
         track_y = self.track_y()
