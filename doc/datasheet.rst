@@ -67,9 +67,9 @@ The core resistor is one rppd unit of 0.5 um by 1 um in series with 32 rsil unit
      - 659.8
      - 658.9
 
-A PMOS copy of the core current and its cascode feed the moderate-inversion output diode (``output_sink``, 120 um2) through an NMOS cascode whose drain is the diode's gate, and ``isnk0`` is a cascoded 1:2 copy of it. The NMOS cascode bias ``vcn`` comes from two stacked diodes fed by a PMOS copy of the core, and the PMOS cascode bias ``vcp`` from a PMOS diode fed by a copy of the core's NMOS gate, which is large enough to keep the core mirror 59 mV above its saturation voltage at slow and -40 C. The diode-side NMOS cascode of the wide-swing connection runs inside triode, by up to 164 mV at the fast corner and 125 C, which the connection tolerates. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, the cascode over ``mb`` runs 69 mV inside triode.
+A PMOS copy of the core current and its cascode feed the moderate-inversion output diode (``output_sink``, 120 um2) through an NMOS cascode whose drain is the diode's gate, and ``isnk0`` is a cascoded 1:2 copy of it. The NMOS cascode bias ``vcn`` comes from two stacked diodes fed by a PMOS copy of the core, and the PMOS cascode bias ``vcp`` from a PMOS diode fed by a copy of the core's NMOS gate, which is large enough to keep the core mirror 59 mV above its saturation voltage at slow and -40 C. The margins in this paragraph come from operating points of the tile's schematic at commit a1ed65f, read from the models' vds and vdss by an ngspice deck that is not committed. The diode-side NMOS cascode of the wide-swing connection runs inside triode, by up to 164 mV at the fast corner and 125 C, which the connection tolerates. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, the cascode over ``mb`` runs 69 mV inside triode.
 
-The start-up node is pulled up by a PMOS diode in series with a PMOS gated by ``vcn``, and pulled down by a copy of the core's NMOS gate. While the core and its cascode bias are off, the node rises and two injectors pull the core's PMOS gate and ``vcp`` low, which starts the core and both bias branches. The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. Once the core runs, ``vcn`` throttles the pull-up to 0.13 uA at most and the injectors draw 0.01 uA (operating points of the tile's schematic at commit a1ed65f at eight points, the most at the fast corner, 125 C and 1.32 V).
+The start-up node is pulled up by a PMOS diode in series with a PMOS gated by ``vcn``, and pulled down by a copy of the core's NMOS gate. While the core and its cascode bias are off, the node rises and two injectors pull the core's PMOS gate and ``vcp`` low, which starts the core and both bias branches. The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. Once the core runs, ``vcn`` throttles the pull-up to 0.13 uA at most and the injectors draw 0.01 uA (the same uncommitted operating points, at eight points, the most at the fast corner, 125 C and 1.32 V).
 
 .. list-table:: Reference figures after extraction
    :header-rows: 1
@@ -194,7 +194,7 @@ The sigma over mean of ``isnk0`` over 40 fixed-seed mismatch samples at tt (``mc
      -
      -
 
-I R is 87.7 mV at tt and 27 C and 67.1 mV at slow and -40 C, where the loop gain rises from 13.0 /V to 17.0 /V and the spread with it. There the pair is over its share. A larger pair runs deeper in weak inversion and lowers I R with it, so it gains little (a pair of 64 um2 and 960 um2 gave 0.91% on the schematic). ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` at commit a1ed65f gives 1.33% after extraction, with samples from 7.295 uA to 7.876 uA, so three sigma (4.0%) stays inside the 8.8% that this corner leaves to 7 uA. The predicted 0.97% and 1.26% and the 0.89% and 1.33% of the ``mc`` bench are two calculations of each figure. A 40-sample sigma scatters by about 11%.
+I R is 87.7 mV at tt and 27 C and 67.1 mV at slow and -40 C, where the loop gain rises from 13.0 /V to 17.0 /V and the spread with it. There the pair is over its share. A larger pair runs deeper in weak inversion and lowers I R with it, so it gains little (a trial pair of 64 um2 and 960 um2, not committed, gave 0.91% over 200 mismatch samples of the schematic at slow and -40 C, seeds 1 to 200). ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` at commit a1ed65f gives 1.33% after extraction, with samples from 7.295 uA to 7.876 uA, so three sigma (4.0%) stays inside the 8.8% that this corner leaves to 7 uA. The predicted 0.97% and 1.26% and the 0.89% and 1.33% of the ``mc`` bench are two calculations of each figure. A 40-sample sigma scatters by about 11%.
 
 Schematic before layout
 -----------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, whose figures are quoted here as that reading gave them (T1 from ``signoff extract`` of one rsil unit and two ``.op`` runs), R1 to R3 from a review of the landed foundation, and U1 to U7 from a fourth reading by one fresh reviewer of the changes that the reference brought to the plan (the reference as designed, and the tile's floorplan and routing). That reviewer had the requirements, the plan, the changes and the schematic of the tile as it stood at commit 4649b11, ran ngspice on it (135 operating points, and mismatch runs of 150 to 500 samples), and worked the routing from its written rules.
+The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, whose figures are quoted here as that reading gave them (T1 from ``signoff extract`` of one rsil unit and two ``.op`` runs), R1 to R3 from a review of the landed foundation, and U1 to U7 from a fourth reading by one fresh reviewer of the changes that the reference brought to the plan (the reference as designed, and the tile's floorplan and routing). That reviewer had the requirements, the plan, the changes and the schematic of the tile as it stood at commit 4649b11, ran ngspice on it (135 operating points, and mismatch runs of 150 to 500 samples), and worked the routing from its written rules. Figures in the failing-case column are the readings' own. Figures in the test-or-run column come from ``signoff run signoff/bias_tile.toml`` at commit a1ed65f unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -166,20 +166,20 @@ The plan of the library and the tile was reviewed before design work by reviewer
    * - U1
      - Mismatch spread of the reference grows at the slow corner, -40 C and 1.08 V, where I R falls from 88 mV to 67 mV: sigma over mean was 1.51% (300 samples) and 1.48% (500 samples) on the schematic, on the 1.5% of row iref_mismatch, with the pair at 1.13%, the output sink at 0.77%, and the core PMOS mirror and the ``vcp`` sink at about 0.5% each because the core mirror sat 12 mV inside triode. The budget covered tt only.
      - serious
-     - The ``vcp`` sink was doubled, which takes the core mirror 59 mV into saturation there and the ``vcp`` branch out of the spread, and the output sink grew to 120 um2 and 240 um2. ``aalbiasprims.design.reference`` prints the budget at tt and at that corner (0.97% and 1.26% predicted). The pair stays at 0.99% there, over its 0.8% share, because a larger pair runs deeper in weak inversion and lowers I R with it (a pair of 64 um2 and 960 um2 gave 0.91% on the schematic). Three sigma at that corner fits in the 8.8% margin that the corner leaves to 7 uA.
+     - The ``vcp`` sink was doubled, which takes the core mirror 59 mV into saturation there and the ``vcp`` branch out of the spread, and the output sink grew to 120 um2 and 240 um2. ``aalbiasprims.design.reference`` prints the budget at tt and at that corner (0.97% and 1.26% predicted). The pair stays at 0.99% there, over its 0.8% share, because a larger pair runs deeper in weak inversion and lowers I R with it (a trial pair of 64 um2 and 960 um2, not committed, gave 0.91% over 200 mismatch samples of the schematic, seeds 1 to 200). Three sigma at that corner fits in the 8.8% margin that the corner leaves to 7 uA.
      - ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` after extraction (1.33%), row iref_mismatch at tt in CI, and ``test_every_stage_of_the_tile_meets_its_share`` at tt.
      - yes
    * - U2
      - Devices out of saturation that the change called saturated: at slow and -40 C the core mirror 12 mV and the NMOS core cascode 5 mV inside triode, at ss, bcs, 125 C and 1.08 V the cascode over the degenerated device 91 mV inside, and the diode-side NMOS cascode up to 131 mV inside at the fast corner and 125 C.
      - minor
      - The core mirror now has 59 mV and the NMOS core cascode 8 mV at slow and -40 C, and the smaller core cascode lowers the degenerated device's drain. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, the core cascode stays 69 mV inside triode, and the diode-side cascode of the wide-swing connection runs up to 164 mV inside triode at the fast corner and 125 C. The datasheet says so. The line change is 0.75% at most.
-     - Row line at every corner and temperature. The margins come from operating points of the schematic and no bench holds them.
+     - Row line at every corner and temperature. The margins come from operating points of the schematic at commit a1ed65f, read by an ngspice deck that is not committed, and no bench holds them.
      - in part
    * - U3
      - The start-up injectors were not off once the core ran: at ff, wcs, 125 C and 1.32 V they drew 0.2 uA from the core's PMOS gate, and the start-up path 0.53 uA in all, over its 0.5 uA.
      - minor
-     - The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. They draw 0.01 uA at the fast corner and 125 C, and the pull-up 0.13 uA. The start-up at slow and -40 C now takes 1.26 us after the ramp, against 0.55 us before.
-     - Rows startup_time, startup_final and startup_held, and operating points of the schematic for the leakage.
+     - The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. They draw 0.01 uA at the fast corner and 125 C, and the pull-up 0.13 uA. The start-up at slow and -40 C now takes 1.26 us after the ramp (``signoff run`` at commit a1ed65f), against 0.55 us before (``signoff run`` at commit 6253870).
+     - Rows startup_time, startup_final and startup_held. The leakage comes from operating points of the schematic at commit a1ed65f, read by an ngspice deck that is not committed.
      - in part
    * - U4
      - The new routing drops the plan's rule that keeps the clock lines and ``exc`` away from the reference's gate lines and off matched arrays. A 2 MHz phase coupled through 5 fF would put 35 mV to 44 mV on ``vcn`` and ``vcp`` and spikes of 3 uA on ``isnk0``.

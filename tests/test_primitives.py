@@ -3,10 +3,10 @@ from collections import Counter
 from fractions import Fraction
 
 import pytest
+from cases.ties import trunk_ties
 
 from aalbiasprims import Device, DeviceArray, GuardRing, Mirror, ResistorArray
 from aalbiasprims.cells import CELLS, sink_mirror, source_mirror
-from aalbiasprims.layout import via_pair_offset
 from aalbiasprims.primitives.device_array import pitches
 from aalbiasprims.tech import to_dbu
 
@@ -260,17 +260,4 @@ def test_netlist_lists_every_finger_and_dummy():
 @pytest.mark.parametrize("name", list(CELLS))
 def test_every_tie_to_a_trunk_has_two_cuts_in_each_via_layer(name):
     drawing = CELLS[name].drawing()
-    trunks = [pin.box for pin in drawing.pins]
-    offset = via_pair_offset("Via2")
-    ties = 0
-    for layer in ("Via1", "Via2"):
-        at_trunk = Counter()
-        for x0, y0, x1, y1 in drawing.shapes[layer]:
-            x, y = (x0 + x1) // 2, (y0 + y1) // 2
-            for trunk in trunks:
-                if trunk[0] <= x <= trunk[2]:
-                    at_trunk[((trunk[0] + trunk[2]) // 2, y)] += 1
-                    assert abs(x - (trunk[0] + trunk[2]) // 2) == offset
-        assert at_trunk and set(at_trunk.values()) == {2}, f"{layer}: {at_trunk}"
-        ties += len(at_trunk)
-    assert ties > len(trunks)
+    assert trunk_ties(drawing) > len(drawing.pins)

@@ -7,12 +7,12 @@ from collections import Counter
 import pytest
 from cases import resistor_arrays
 from cases.resistor_arrays import PARALLEL, SERIES, SHORT, SINGLE, views
+from cases.ties import trunk_ties
 
 from aalbiasprims.checks import klayout_lvs, run
 from aalbiasprims.checks.guard_rings import extract_units
 from aalbiasprims.checks.layout import CheckError, read_gds, top_cell
 from aalbiasprims.checks.netlist import parse
-from aalbiasprims.layout import via_pair_offset
 from aalbiasprims.primitives import ResistorArray
 from aalbiasprims.primitives.resistor_array import kit_bounds
 
@@ -111,22 +111,8 @@ def test_matched_groups_and_ports():
 
 @pytest.mark.parametrize("array", ARRAYS, ids=lambda array: array.name)
 def test_every_tie_to_a_trunk_has_two_cuts_in_each_via_layer(array):
-    drawing = array.drawing()
-    trunks = [pin.box for pin in drawing.pins]
-    offset = via_pair_offset("Via2")
-    ties = 0
-    for layer in ("Via1", "Via2"):
-        at_trunk = Counter()
-        for x0, y0, x1, y1 in drawing.shapes[layer]:
-            x, y = (x0 + x1) // 2, (y0 + y1) // 2
-            for trunk in trunks:
-                if trunk[0] <= x <= trunk[2]:
-                    at_trunk[((trunk[0] + trunk[2]) // 2, y)] += 1
-                    assert abs(x - (trunk[0] + trunk[2]) // 2) == offset
-        assert at_trunk and set(at_trunk.values()) == {2}, f"{layer}: {at_trunk}"
-        ties += len(at_trunk)
     # the rail trunk takes the ring at the bottom and top, each end a track on Metal2
-    assert ties == 2 * 2 + len(array.ends)
+    assert trunk_ties(array.drawing()) == 2 * 2 + len(array.ends)
 
 
 @pytest.mark.parametrize("array", ARRAYS, ids=lambda array: array.name)

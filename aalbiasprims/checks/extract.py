@@ -146,21 +146,29 @@ def load(path, netlist=None):
     if not extractions:
         raise CheckError("no MOS gates in the layout")
 
-    netlist = netlist or spice.netlist_path(path)
+    return extractions, pair_subckts(extractions, netlist or spice.netlist_path(path), "MOS gates")
+
+
+def pair_subckts(extractions, netlist, drawn_devices, with_resistors=False):
+    """Give each extraction the subckt of its cell's name, and return a failure for each cell
+    without one and for each subckt whose matched groups no cell draws."""
     subckts = spice.read(netlist)
     failures = []
     for extraction in extractions:
         extraction.subckt = subckts.get(extraction.cell)
         if extraction.subckt is None:
-            failures.append(f"cell {extraction.cell} draws MOS gates and {netlist} has no subckt {extraction.cell}")
+            failures.append(f"cell {extraction.cell} draws {drawn_devices} and {netlist} has no subckt "
+                            f"{extraction.cell}")
 
     drawn = {extraction.cell for extraction in extractions}
     for name, subckt in subckts.items():
-        groups = subckt.groups()
+        groups = [f"{kind} {gate}" for kind, gate in sorted(subckt.groups())]
+        if with_resistors:
+            groups += [f"resistor {model}" for _, model in sorted(subckt.resistor_groups())]
         if groups and name not in drawn:
-            gates = ", ".join(f"{kind} {gate}" for kind, gate in sorted(groups))
-            failures.append(f"subckt {name} has matched groups ({gates}) and no layout cell {name} draws them")
-    return extractions, failures
+            failures.append(f"subckt {name} has matched groups ({', '.join(groups)}) and no layout cell {name} "
+                            "draws them")
+    return failures
 
 
 def layout_groups(fingers):

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from aalbiasprims.checks import netlist as spice
-from aalbiasprims.checks.extract import check_files, draws_gates, extract, matched_groups, reached_labels
+from aalbiasprims.checks.extract import (check_files, draws_gates, extract, matched_groups, pair_subckts,
+                                        reached_labels)
 from aalbiasprims.checks.layout import CheckError, read_gds, region
 from aalbiasprims.checks.netlist import device_name
 from aalbiasprims.tech import METALS
@@ -323,20 +324,7 @@ def load(path, netlist=None):
         raise CheckError("no MOS gates or poly resistors in the layout")
 
     netlist = netlist or spice.netlist_path(path)
-    subckts = spice.read(netlist)
-    failures = []
-    for extraction, _ in cells:
-        extraction.subckt = subckts.get(extraction.cell)
-        if extraction.subckt is None:
-            failures.append(f"cell {extraction.cell} draws devices and {netlist} has no subckt {extraction.cell}")
-
-    drawn = {extraction.cell for extraction, _ in cells}
-    for name, subckt in subckts.items():
-        groups = [f"{kind} {gate}" for kind, gate in sorted(subckt.groups())]
-        groups += [f"resistor {model}" for _, model in sorted(subckt.resistor_groups())]
-        if groups and name not in drawn:
-            failures.append(f"subckt {name} has matched groups ({', '.join(groups)}) and no layout cell {name} "
-                            "draws them")
+    failures = pair_subckts([extraction for extraction, _ in cells], netlist, "devices", with_resistors=True)
     return cells, failures
 
 
