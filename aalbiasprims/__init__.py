@@ -1,3 +1,3 @@
-from .primitives import Device, DeviceArray, GuardRing, Mirror, ResistorArray
+from .primitives import CascodeMirror, Device, DeviceArray, GuardRing, Mirror, ResistorArray
 
-__all__ = ["Device", "DeviceArray", "GuardRing", "Mirror", "ResistorArray"]
+__all__ = ["CascodeMirror", "Device", "DeviceArray", "GuardRing", "Mirror", "ResistorArray"]

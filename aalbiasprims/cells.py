@@ -1,4 +1,4 @@
-from .primitives import Device, DeviceArray, Mirror, ResistorArray
+from .primitives import CascodeMirror, Device, DeviceArray, Mirror, ResistorArray
 
 # reference core pair, 1:15 near weak inversion, an island for each unit since the sources differ
 core_pair = DeviceArray(
@@ -19,18 +19,22 @@ core_pcascode = DeviceArray(
     devices=(Device("mcore", "na", "vcp", "pa", 4), Device("mcopy", "go", "vcp", "pc", 4)),
     pattern="common_centroid", rows=2)
 
-# nmos cascodes of the degenerated device, the output diode and isnk0
+# nmos cascode of the degenerated device
 core_ncascode = DeviceArray(
     "core_ncascode", "nmos", finger_width=4.0, finger_length=1.0,
-    devices=(Device("mcore", "gp", "vcn", "db", 2), Device("mdiode", "go", "vcn", "od", 2),
-             Device("mout", "isnk0", "vcn", "o0", 4)),
-    pattern="common_centroid", rows=2)
+    devices=(Device("mcore", "gp", "vcn", "db", 2),), pattern="row")
 
-# moderate-inversion output diode and the 1:2 copy into isnk0
-output_sink = DeviceArray(
-    "output_sink", "nmos", finger_width=3.0, finger_length=10.0,
-    devices=(Device("mdiode", "od", "go", "VSS", 2), Device("mout", "o0", "go", "VSS", 4)),
-    pattern="common_centroid", rows=3, island_units=2)
+# distribution sinks: the pmos copy's 5 uA into a moderate-inversion diode, four 10 uA outputs
+dist_sink = CascodeMirror(
+    "dist_sink", "nmos", mirror_width=2.0, mirror_length=10.0, cascode_width=4.0, cascode_length=1.0,
+    ratios=(2, 4, 4, 4, 4), cascode_ratios=(1, 2, 2, 2, 2), outputs=("isnk0", "isnk1", "isnk2", "isnk3"),
+    input="go", cascode_gate="vcn", mirror_rows=9, cascode_rows=3, island_units=2)
+
+# distribution sources, 5 uA each from the core pmos gate
+dist_source = CascodeMirror(
+    "dist_source", "pmos", mirror_width=4.0, mirror_length=6.0, cascode_width=4.0, cascode_length=1.0,
+    ratios=(2, 2), outputs=("isrc0", "isrc1"), input="gp", cascode_gate="vcp", diode=False,
+    mirror_rows=2, cascode_rows=2, island_units=2)
 
 # nmos cascode bias, two stacked diodes
 bias_n = DeviceArray(
@@ -54,7 +58,7 @@ start_sense = DeviceArray(
 # start-up injectors into the core pmos gate and the pmos cascode bias
 start_inject = DeviceArray(
     "start_inject", "nmos", finger_width=1.2, finger_length=1.2,
-    devices=(Device("mcore", "gp", "su", "sb", 2), Device("mbias", "vcp", "su", "sb", 2)),
+    devices=(Device("mcore", "gp", "su", "sb", 4), Device("mbias", "vcp", "su", "sb", 2)),
     pattern="common_centroid", rows=2)
 
 # core resistor, rppd in series with rsil, the split that aalbiasprims.design.resistor_ratio
@@ -75,6 +79,7 @@ source_mirror = Mirror(
     "source_mirror", "pmos", unit_width=2.0, unit_length=4.0, ratios=(2, 2, 2),
     outputs=("out0", "out1"), rows=3, island_units=2)
 
-REFERENCE = (core_pair, core_mirror, core_pcascode, core_ncascode, output_sink, bias_n, bias_p,
-             start_sense, start_inject, core_rppd, core_rsil)
-CELLS = {cell.name: cell for cell in (*REFERENCE, sink_mirror, source_mirror)}
+REFERENCE = (core_pair, core_mirror, core_pcascode, core_ncascode, bias_n, bias_p, start_sense, start_inject,
+             core_rppd, core_rsil)
+DISTRIBUTION = (dist_sink, dist_source)
+CELLS = {cell.name: cell for cell in (*REFERENCE, *DISTRIBUTION, sink_mirror, source_mirror)}

@@ -294,7 +294,10 @@ class Tile:
         moved.merge(self.routing, dx, dy)
         top = moved.to_cell(layout)
         for cell in self.cells:
-            self.drawings[cell.name].to_cell(layout)
+            if hasattr(cell, "to_layout"):
+                cell.to_layout(layout)
+            else:
+                self.drawings[cell.name].to_cell(layout)
         for instance in self.instances:
             x0, y0 = self.placement[instance.name]
             cell_drawing = self.drawings[instance.cell.name]
@@ -313,15 +316,16 @@ def place(cell, **nets):
 
 
 bias_tile = Tile(
-    "bias_tile", ("VDD", "VSS", "isnk0"),
+    "bias_tile", ("VDD", "VSS", "isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1"),
     below=(
+        (place(cells.bias_p), place(cells.start_inject), place(cells.core_pcascode)),
+        (place(cells.core_rppd), place(cells.dist_source)),
         (place(cells.core_pair), place(cells.core_rsil, rb="VSS")),
-        (place(cells.output_sink), place(cells.core_rppd)),
     ),
     above=(
-        (place(cells.core_mirror), place(cells.core_pcascode), place(cells.core_ncascode)),
-        (place(cells.bias_p), place(cells.start_sense)),
-        (place(cells.bias_n), place(cells.start_inject)),
+        (place(cells.dist_sink),),
+        (place(cells.bias_n), place(cells.core_ncascode), place(cells.core_mirror)),
+        (place(cells.start_sense),),
     ),
 )
 

@@ -1,9 +1,17 @@
 bias_tile reference current over the supply range
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vload load 0 0.6
-vsense load isnk0 0
-xdut VDD VSS isnk0 bias_tile
+* sinks at 0.6 V, sources at 0.6 V below the supply
+vsinks sinks 0 0.6
+voffset offset 0 -0.6
+esources sources offset VDD 0 1
+vsense sinks isnk0 0
+vsink1 sinks isnk1 0
+vsink2 sinks isnk2 0
+vsink3 sinks isnk3 0
+vsource0 isrc0 sources 0
+vsource1 isrc1 sources 0
+xdut VDD VSS isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 bias_tile
 
 .control
 * skip gmin stepping, which fails on the extracted tile after a minute or more, and never take a transient

@@ -1,9 +1,14 @@
-bias_tile reference current of one mismatch sample
+bias_tile output currents of one mismatch sample
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vload load 0 0.6
-vsense load isnk0 0
-xdut VDD VSS isnk0 bias_tile
+vsinks sinks 0 0.6
+vsense sinks isnk0 0
+vsink1 sinks isnk1 0
+vsink2 sinks isnk2 0
+vsink3 sinks isnk3 0
+vsource0 isrc0 sinks 0
+vsource1 isrc1 sinks 0
+xdut VDD VSS isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 bias_tile
 
 .control
 * skip gmin stepping, which fails on the extracted tile after a minute or more, and never take a transient
@@ -12,6 +17,8 @@ optran 1 0 1 0 10u 0
 
 op
 let iref_ua = i(vsense) * 1e6
-print iref_ua
+let mismatch_pct = 200 * (i(vsense) - i(vsink1)) / (i(vsense) + i(vsink1))
+let src_mismatch_pct = 200 * (i(vsource0) - i(vsource1)) / (i(vsource0) + i(vsource1))
+print iref_ua mismatch_pct src_mismatch_pct
 .endc
 .end

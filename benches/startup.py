@@ -102,6 +102,18 @@ def read_waveform(path, stop=STOP):
     return time, current
 
 
+# sinks at 0.6 V, sources at 0.6 V below the supply as it ramps
+LOADS = (
+    "vsinks sinks 0 0.6",
+    "voffset offset 0 -0.6",
+    "esources sources offset VDD 0 1",
+    "vsense sinks isnk0 0",
+    *(f"vsink{index} sinks isnk{index} 0" for index in (1, 2, 3)),
+    *(f"vsource{index} isrc{index} sources 0" for index in (0, 1)),
+    "xdut VDD VSS isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 bias_tile",
+)
+
+
 def deck(title, supply, held, waveform, vdd):
     lines = [
         title,
@@ -109,9 +121,7 @@ def deck(title, supply, held, waveform, vdd):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f"vdd VDD 0 {supply}",
         "vss VSS 0 0",
-        "vload load 0 0.6",
-        "vsense load isnk0 0",
-        "xdut VDD VSS isnk0 bias_tile",
+        *LOADS,
     ]
     if held:
         # no uic, so that the nets' resistive pieces follow in the initial operating point

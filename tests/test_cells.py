@@ -12,6 +12,11 @@ from aalbiasprims.views import spice_text, write_gds, write_views
 MOS = [name for name, cell in CELLS.items() if not isinstance(cell, ResistorArray)]
 MATCHED = [name for name in MOS if CELLS[name].matched_groups]
 
+# every MOS array by the name of its layout cell, the arrays of a cascode mirror among them
+ARRAYS = {array.name: array for name in MOS
+          for array in getattr(CELLS[name], "arrays", (getattr(CELLS[name], "array", CELLS[name]),))}
+MATCHED_ARRAYS = [name for name, array in ARRAYS.items() if array.matched_groups]
+
 
 @pytest.fixture(scope="session")
 def build(tmp_path_factory):
@@ -43,21 +48,30 @@ def test_matching_checks_fail_a_cell_without_a_group(build, check, name):
     assert any("no matched group" in failure for failure in run(check, [gds(build, name)]))
 
 
+def arrays_of(cell):
+    return {array.name: array for array in getattr(cell, "arrays", (getattr(cell, "array", cell),))}
+
+
 @pytest.mark.parametrize("name", MOS)
 def test_no_diffusion_joins_two_nets(build, name):
-    (extraction,), _ = load(gds(build, name))
-    nets = {net for finger in extraction.fingers for net in (finger.gate, finger.source, finger.drain)}
-    assert all("," not in net for net in nets), f"two labels on one net: {sorted(nets)}"
-    assert nets == set(CELLS[name].ports)
+    extractions, _ = load(gds(build, name))
+    arrays = arrays_of(CELLS[name])
+    assert sorted(extraction.cell for extraction in extractions) == sorted(arrays)
+    for extraction in extractions:
+        nets = {net for finger in extraction.fingers for net in (finger.gate, finger.source, finger.drain)}
+        assert all("," not in net for net in nets), f"two labels on one net: {sorted(nets)}"
+        assert nets == set(arrays[extraction.cell].ports)
 
 
 @pytest.mark.parametrize("name", MOS)
 def test_extracted_groups_are_the_named_ones(build, name):
-    (extraction,), failures = load(gds(build, name))
+    extractions, failures = load(gds(build, name))
     assert failures == []
-    drawn = sorted(gate for _, gate in layout_groups(extraction.fingers))
-    named = sorted(gate for _, gate in extraction.subckt.groups())
-    assert drawn == named == list(CELLS[name].matched_groups)
+    arrays = arrays_of(CELLS[name])
+    for extraction in extractions:
+        drawn = sorted(gate for _, gate in layout_groups(extraction.fingers))
+        named = sorted(gate for _, gate in extraction.subckt.groups())
+        assert drawn == named == list(arrays[extraction.cell].matched_groups)
 
 
 def damaged(folder, cell, drop):
@@ -84,17 +98,17 @@ def ring_right_side(layer, box, drawing):
     return layer in ("Metal1", "Cont") and box[0] >= side[0] and box[1] >= side[1] and box[3] <= side[3]
 
 
-@pytest.mark.parametrize("name", MATCHED)
+@pytest.mark.parametrize("name", MATCHED_ARRAYS)
 def test_checks_miss_no_group_when_the_buses_are_gone(tmp_path, name):
-    gds = damaged(tmp_path, CELLS[name], bus)
+    gds = damaged(tmp_path, ARRAYS[name], bus)
     for check in ("centroids", "surroundings", "guard_rings"):
         failures = run(check, [gds])
-        group = CELLS[name].matched_groups[0]
+        group = ARRAYS[name].matched_groups[0]
         assert any(f"group {group}: no fingers of" in failure for failure in failures), (check, failures)
 
 
-@pytest.mark.parametrize("name", MOS)
+@pytest.mark.parametrize("name", list(ARRAYS))
 @pytest.mark.parametrize("drop, says", [(ring_tie, "no metal path"), (ring_right_side, "right side")])
 def test_guard_rings_fails_a_cut_tie_or_a_bare_side(tmp_path, name, drop, says):
-    failures = run("guard_rings", [damaged(tmp_path, CELLS[name], drop)])
+    failures = run("guard_rings", [damaged(tmp_path, ARRAYS[name], drop)])
     assert failures and all(says in failure for failure in failures), failures

@@ -10,7 +10,8 @@ from aalbiasprims.cells import CELLS, sink_mirror, source_mirror
 from aalbiasprims.primitives.device_array import pitches
 from aalbiasprims.tech import to_dbu
 
-ARRAYS = {name: getattr(cell, "array", cell) for name, cell in CELLS.items() if not isinstance(cell, ResistorArray)}
+ARRAYS = {array.name: array for cell in CELLS.values() if not isinstance(cell, ResistorArray)
+          for array in getattr(cell, "arrays", (getattr(cell, "array", cell),))}
 
 # a 1:4 pair with an odd centre unit, the shape of the first core pair
 core_pair = DeviceArray(

@@ -11,7 +11,7 @@ from aalbiasprims.views import write_views
 FIGURES = {
     "ir": 0.09, "core_pair_ma_gmid": 20.0, "core_pair_mb_gmid": 25.0,
     "core_mirror_mdiode_gmid": 10.0, "core_mirror_mcore_gmid": 10.0, "core_mirror_mcopy_gmid": 10.0,
-    "output_sink_mdiode_gmid": 10.0, "output_sink_mout_gmid": 10.0,
+    "dist_sink_mirror_diode_gmid": 10.0, "dist_sink_mirror_isnk0_gmid": 10.0,
 }
 
 

@@ -24,8 +24,10 @@ def test_tile_netlist_holds_each_cell_once_and_its_ports_in_order(build):
     text = (build / "spice" / "bias_tile.spice").read_text()
     subckts = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
     assert subckts[-1] == "bias_tile"
-    assert sorted(subckts[:-1]) == sorted({instance.cell.name for instance in bias_tile.instances})
-    assert ".subckt bias_tile VDD VSS isnk0" in text
+    names = {instance.cell.name for instance in bias_tile.instances}
+    names |= {array.name for instance in bias_tile.instances for array in getattr(instance.cell, "arrays", ())}
+    assert sorted(subckts[:-1]) == sorted(names)
+    assert ".subckt bias_tile VDD VSS isnk0 isnk1 isnk2 isnk3 isrc0 isrc1\n" in text
     assert "Xcore_rsil rm VSS VSS core_rsil" in text
 
 

@@ -31,16 +31,36 @@ STAGES = (
     Stage("core pair", "core_pair", "ma", "mb", 0.8, "pair"),
     Stage("core pmos mirror", "core_mirror", "mdiode", "mcore", 0.5, "loop"),
     Stage("pmos copy", "core_mirror", "mdiode", "mcopy", 0.4, "copy"),
-    Stage("nmos diode and output", "output_sink", "mdiode", "mout", 0.6, "copy"),
+    Stage("nmos diode and output", "dist_sink_mirror", "diode", "isnk0", 0.6, "copy"),
 )
 
 
+def arrays():
+    """Every MOS array of the tile by name, with its instance path below the tile in ngspice terms."""
+    found = {}
+    for cell in cells.CELLS.values():
+        if hasattr(cell, "instances"):
+            for instance, array in cell.instances:
+                found[array.name] = (array, f"x{cell.name}.{instance.lower()}")
+        elif hasattr(cell, "devices"):
+            found[cell.name] = (cell, f"x{cell.name}")
+    return found
+
+
 def device(cell_name, device_name):
-    cell = cells.CELLS[cell_name]
+    if cell_name not in arrays():
+        raise ValueError(f"{cell_name} is not a MOS array of the tile")
+    cell, _ = arrays()[cell_name]
     for candidate in cell.devices:
         if candidate.name == device_name:
             return cell, candidate
     raise ValueError(f"{cell_name} has no device {device_name}")
+
+
+def device_path(cell_name, device_name):
+    """The ngspice name of a device's model instance inside the tile instance xdut."""
+    cell, found = device(cell_name, device_name)
+    return f"@n.xdut.{arrays()[cell_name][1]}.xm{found.name}.n{MODELS[cell.kind]}"
 
 
 def gate_area(cell_name, device_name):
@@ -72,33 +92,42 @@ def pair_sigma_pct(figures, first_area, second_area, path=None):
     return 100 * loop_gain(figures) * math.sqrt(variance)
 
 
-# the row's corner, and the slow cold corner where I R is least and the current nearest its lower limit
-CORNERS = {"tt": ("tt", "typ", 27, 1.2), "slow_cold": ("ss", "wcs", -40, 1.08)}
+# the row's corner, the slow cold corner where I R is least and the current nearest its lower limit, and
+# the other two corners of the mismatch rows
+CORNERS = {"tt": ("tt", "typ", 27, 1.2), "slow_cold": ("ss", "wcs", -40, 1.08), "slow": ("ss", "wcs", 125, 1.08),
+           "fast": ("ff", "bcs", -40, 1.32)}
+BUDGET_CORNERS = ("tt", "slow_cold")
+
+# every output at its nominal load: sinks at 0.6 V, sources at 0.6 V below the supply
+SINKS = ("isnk0", "isnk1", "isnk2", "isnk3")
+SOURCES = ("isrc0", "isrc1")
 
 
-def operating_point(netlist, corner="tt"):
-    """gm/Id of every stage device and I R of the core, from one .op of the tile at a corner."""
+def operating_point(netlist, corner="tt", devices=None):
+    """gm/Id of every stage device, or of the (cell, device) pairs given, and I R of the core, from one
+    .op of the tile at a corner."""
     if corner not in CORNERS:
         raise ValueError(f"corner: {corner!r} is not one of {', '.join(CORNERS)}")
     process, resistors, temperature, supply = CORNERS[corner]
+    if devices is None:
+        devices = [(stage.cell, name) for stage in STAGES for name in (stage.first, stage.second)]
     reads = []
-    for stage in STAGES:
-        for name in (stage.first, stage.second):
-            cell, _ = device(stage.cell, name)
-            model = MODELS[cell.kind]
-            key = f"{stage.cell}_{name}"
-            path = f"@n.xdut.x{stage.cell}.xm{name}.n{model}"
-            reads.append(f"let {key}_gmid = {path}[gm] / abs({path}[ids])\nprint {key}_gmid")
-    deck = f"""operating point of the reference for its mismatch budget
+    for cell_name, name in devices:
+        key = f"{cell_name}_{name}"
+        path = device_path(cell_name, name)
+        reads.append(f"let {key}_gmid = {path}[gm] / abs({path}[ids])\nprint {key}_gmid")
+    loads = [f"vsink{port} sinks {port} 0" for port in SINKS] + [f"vsource{port} {port} sources 0" for port in SOURCES]
+    deck = f"""operating point of the tile for its mismatch budget
 .lib cornerMOSlv.lib mos_{process}
 .lib cornerRES.lib res_{resistors}
 .include {Path(netlist).resolve()}
 .temp {temperature}
 vdd VDD 0 {supply}
 vss VSS 0 0
-vout out 0 0.6
-vsink out isnk0 0
-xdut VDD VSS isnk0 bias_tile
+vsinks sinks 0 0.6
+vsources sources 0 {supply - 0.6:g}
+{chr(10).join(loads)}
+xdut VDD VSS {' '.join(SINKS + SOURCES)} bias_tile
 .control
 optran 1 0 1 0 10u 0
 op
@@ -147,7 +176,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aalbiasprims.design.reference")
     parser.add_argument("netlist", nargs="?", default="build/spice/bias_tile.spice")
     args = parser.parse_args(argv)
-    for corner, (process, resistors, temperature, supply) in CORNERS.items():
+    for corner in BUDGET_CORNERS:
+        process, resistors, temperature, supply = CORNERS[corner]
         figures = operating_point(args.netlist, corner)
         rows = budget(figures)
         print(f"{corner} ({process}, res {resistors}, {temperature} C, {supply} V): I R {figures['ir'] * 1000:.1f} mV, "

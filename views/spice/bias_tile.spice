@@ -1,4 +1,48 @@
 * bias_tile: written by aalbiasprims.views from aalbiasprims.tile
+.subckt bias_p gp vcn VDD vcp y su
+XMmfeed vcn gp VDD VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=4
+XMmdiode vcp vcp VDD VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=2
+XMmpull y y VDD VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=2
+XMmgate su vcn y VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=2
+XMdummy VDD VDD VDD VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=8
+XMdummy_y y VDD y VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=2
+.ends bias_p
+
+.subckt start_inject su gp sb vcp VSS
+XMmcore gp su sb VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=8
+XMmbias vcp su sb VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=4
+XMdummy_sb sb VSS sb VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=12
+.ends start_inject
+
+.subckt core_pcascode vcp na pa go pc VDD
+XMmcore na vcp pa VDD sg13_lv_pmos w=4u l=1u ng=1 m=8
+XMmcopy go vcp pc VDD sg13_lv_pmos w=4u l=1u ng=1 m=8
+XMdummy_pa pa VDD pa VDD sg13_lv_pmos w=4u l=1u ng=1 m=8
+XMdummy_pc pc VDD pc VDD sg13_lv_pmos w=4u l=1u ng=1 m=8
+.ends core_pcascode
+
+.subckt core_rppd sb rm VSS
+XR1 sb rm VSS rppd w=0.5u l=1u b=0 m=1
+XRdummy1 VSS VSS VSS rppd w=0.5u l=1u b=0 m=1
+XRdummy2 VSS VSS VSS rppd w=0.5u l=1u b=0 m=1
+.ends core_rppd
+
+.subckt dist_source_cascode vcp isrc0 isrc0_m isrc1 isrc1_m VDD
+XMisrc0 isrc0 vcp isrc0_m VDD sg13_lv_pmos w=4u l=1u ng=1 m=4
+XMisrc1 isrc1 vcp isrc1_m VDD sg13_lv_pmos w=4u l=1u ng=1 m=4
+XMdummy_isrc0_m isrc0_m VDD isrc0_m VDD sg13_lv_pmos w=4u l=1u ng=1 m=4
+XMdummy_isrc1_m isrc1_m VDD isrc1_m VDD sg13_lv_pmos w=4u l=1u ng=1 m=4
+.ends dist_source_cascode
+.subckt dist_source_mirror gp isrc0_m VDD isrc1_m
+XMisrc0 isrc0_m gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
+XMisrc1 isrc1_m gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
+XMdummy VDD VDD VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
+.ends dist_source_mirror
+.subckt dist_source gp vcp isrc0 isrc1 VDD
+Xcascode vcp isrc0 isrc0_m isrc1 isrc1_m VDD dist_source_cascode
+Xmirror gp isrc0_m VDD isrc1_m dist_source_mirror
+.ends dist_source
+
 .subckt core_pair na VSS db sb
 XMma na na VSS VSS sg13_lv_nmos w=6u l=2u ng=1 m=4
 XMmb db na sb VSS sg13_lv_nmos w=6u l=2u ng=1 m=60
@@ -43,55 +87,30 @@ XRdummy1 VSS VSS VSS rsil w=0.5u l=40u b=0 m=1
 XRdummy2 VSS VSS VSS rsil w=0.5u l=40u b=0 m=1
 .ends core_rsil
 
-.subckt output_sink go od VSS o0
-XMmdiode od go VSS VSS sg13_lv_nmos w=3u l=10u ng=1 m=4
-XMmout o0 go VSS VSS sg13_lv_nmos w=3u l=10u ng=1 m=8
-XMdummy VSS VSS VSS VSS sg13_lv_nmos w=3u l=10u ng=1 m=6
-.ends output_sink
-
-.subckt core_rppd sb rm VSS
-XR1 sb rm VSS rppd w=0.5u l=1u b=0 m=1
-XRdummy1 VSS VSS VSS rppd w=0.5u l=1u b=0 m=1
-XRdummy2 VSS VSS VSS rppd w=0.5u l=1u b=0 m=1
-.ends core_rppd
-
-.subckt core_mirror gp VDD pa pc
-XMmdiode gp gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
-XMmcore pa gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
-XMmcopy pc gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
-XMdummy VDD VDD VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=6
-.ends core_mirror
-
-.subckt core_pcascode vcp na pa go pc VDD
-XMmcore na vcp pa VDD sg13_lv_pmos w=4u l=1u ng=1 m=8
-XMmcopy go vcp pc VDD sg13_lv_pmos w=4u l=1u ng=1 m=8
-XMdummy_pa pa VDD pa VDD sg13_lv_pmos w=4u l=1u ng=1 m=8
-XMdummy_pc pc VDD pc VDD sg13_lv_pmos w=4u l=1u ng=1 m=8
-.ends core_pcascode
-
-.subckt core_ncascode vcn gp db go od isnk0 o0 VSS
-XMmcore gp vcn db VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
-XMmdiode go vcn od VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
-XMmout isnk0 vcn o0 VSS sg13_lv_nmos w=4u l=1u ng=1 m=8
-XMdummy_o0 o0 VSS o0 VSS sg13_lv_nmos w=4u l=1u ng=1 m=8
-XMdummy_db db VSS db VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
-XMdummy_od od VSS od VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
-.ends core_ncascode
-
-.subckt bias_p gp vcn VDD vcp y su
-XMmfeed vcn gp VDD VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=4
-XMmdiode vcp vcp VDD VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=2
-XMmpull y y VDD VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=2
-XMmgate su vcn y VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=2
-XMdummy VDD VDD VDD VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=8
-XMdummy_y y VDD y VDD sg13_lv_pmos w=0.74u l=10u ng=1 m=2
-.ends bias_p
-
-.subckt start_sense na vcp VSS su
-XMmbias vcp na VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=8
-XMmsense su na VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=8
-XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=16
-.ends start_sense
+.subckt dist_sink_cascode vcn go diode_m isnk0 isnk0_m isnk1 isnk1_m isnk2 isnk2_m isnk3 isnk3_m VSS
+XMdiode go vcn diode_m VSS sg13_lv_nmos w=4u l=1u ng=1 m=2
+XMisnk0 isnk0 vcn isnk0_m VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
+XMisnk1 isnk1 vcn isnk1_m VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
+XMisnk2 isnk2 vcn isnk2_m VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
+XMisnk3 isnk3 vcn isnk3_m VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
+XMdummy_isnk0_m isnk0_m VSS isnk0_m VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
+XMdummy_isnk1_m isnk1_m VSS isnk1_m VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
+XMdummy_isnk2_m isnk2_m VSS isnk2_m VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
+XMdummy_isnk3_m isnk3_m VSS isnk3_m VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
+XMdummy_diode_m diode_m VSS diode_m VSS sg13_lv_nmos w=4u l=1u ng=1 m=2
+.ends dist_sink_cascode
+.subckt dist_sink_mirror go diode_m VSS isnk0_m isnk1_m isnk2_m isnk3_m
+XMdiode diode_m go VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=4
+XMisnk0 isnk0_m go VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=8
+XMisnk1 isnk1_m go VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=8
+XMisnk2 isnk2_m go VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=8
+XMisnk3 isnk3_m go VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=8
+XMdummy VSS VSS VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=18
+.ends dist_sink_mirror
+.subckt dist_sink go vcn isnk0 isnk1 isnk2 isnk3 VSS
+Xcascode vcn go diode_m isnk0 isnk0_m isnk1 isnk1_m isnk2 isnk2_m isnk3 isnk3_m VSS dist_sink_cascode
+Xmirror go diode_m VSS isnk0_m isnk1_m isnk2_m isnk3_m dist_sink_mirror
+.ends dist_sink
 
 .subckt bias_n vcn xb VSS
 XMmtop vcn vcn xb VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
@@ -100,22 +119,35 @@ XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
 XMdummy_xb xb VSS xb VSS sg13_lv_nmos w=1u l=8u ng=1 m=2
 .ends bias_n
 
-.subckt start_inject su gp sb vcp VSS
-XMmcore gp su sb VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=4
-XMmbias vcp su sb VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=4
-XMdummy_sb sb VSS sb VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 m=8
-.ends start_inject
+.subckt core_ncascode vcn gp db VSS
+XMmcore gp vcn db VSS sg13_lv_nmos w=4u l=1u ng=1 m=4
+XMdummy_db db VSS db VSS sg13_lv_nmos w=4u l=1u ng=1 m=2
+.ends core_ncascode
 
-.subckt bias_tile VDD VSS isnk0
+.subckt core_mirror gp VDD pa pc
+XMmdiode gp gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
+XMmcore pa gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
+XMmcopy pc gp VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=4
+XMdummy VDD VDD VDD VDD sg13_lv_pmos w=4u l=6u ng=1 m=6
+.ends core_mirror
+
+.subckt start_sense na vcp VSS su
+XMmbias vcp na VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=8
+XMmsense su na VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=8
+XMdummy VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=2.4u ng=1 m=16
+.ends start_sense
+
+.subckt bias_tile VDD VSS isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+Xbias_p gp vcn VDD vcp y su bias_p
+Xstart_inject su gp sb vcp VSS start_inject
+Xcore_pcascode vcp na pa go pc VDD core_pcascode
+Xcore_rppd sb rm VSS core_rppd
+Xdist_source gp vcp isrc0 isrc1 VDD dist_source
 Xcore_pair na VSS db sb core_pair
 Xcore_rsil rm VSS VSS core_rsil
-Xoutput_sink go od VSS o0 output_sink
-Xcore_rppd sb rm VSS core_rppd
-Xcore_mirror gp VDD pa pc core_mirror
-Xcore_pcascode vcp na pa go pc VDD core_pcascode
-Xcore_ncascode vcn gp db go od isnk0 o0 VSS core_ncascode
-Xbias_p gp vcn VDD vcp y su bias_p
-Xstart_sense na vcp VSS su start_sense
+Xdist_sink go vcn isnk0 isnk1 isnk2 isnk3 VSS dist_sink
 Xbias_n vcn xb VSS bias_n
-Xstart_inject su gp sb vcp VSS start_inject
+Xcore_ncascode vcn gp db VSS core_ncascode
+Xcore_mirror gp VDD pa pc core_mirror
+Xstart_sense na vcp VSS su start_sense
 .ends bias_tile

@@ -22,6 +22,7 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`. The flow needs Python 3.10 or newer w
 |---|---|
 | `DeviceArray` | MOS fingers of several devices in rows, in the `common_centroid`, `interdigitated` or `row` pattern, each unit in a diffusion island that ends in dummies, closed by a guard ring |
 | `Mirror` | a simple current mirror on a `DeviceArray` |
+| `CascodeMirror` | an NMOS or PMOS mirror with a cascode over every branch, the mirror devices and the cascodes each on a matched array of its own, with or without a wide-swing diode branch |
 | `ResistorArray` | rppd or rsil units of the kit's PCells in one row with a dummy unit at each end, wired in series or in parallel, in a ptap ring |
 | `GuardRing` | a closed, contacted ptap or ntap ring with Metal1 over it |
 
@@ -29,20 +30,23 @@ A unit is two fingers around a shared drain. Every unit of a matched array sits 
 
 Each array is closed by a guard ring of its own, ptap for NMOS and resistors and ntap in its NWell for PMOS. Ports are Metal3 trunks beside the array, labelled on 30/25 over a pin shape on 30/2. Every tie of a bus, track or ring to a trunk has two cuts in each via layer. The rings are plain contacted Activ in pSD or in NWell, with no substrate marker or label. Both LVS engines then read a ring as a wire to its rail and extract no tap device, so the netlists carry no ptap1 or ntap1.
 
+A `CascodeMirror` is a cell of two `DeviceArray` cells, `NAME_cascode` and `NAME_mirror`, each a matched group in a ring of its own. The cascodes of different branches have different drains, so every cascode unit is an island. The mirror array is turned about a vertical axis and placed 2 um to the right of the cascode array, so that the two channels of trunks face each other, and a Metal4 strap with a Via3 pair at each end joins every net that both arrays hold. Every trunk runs the cell's full height. The node between a branch's mirror device and its cascode is `BRANCH_m`, the diode branch is `diode`, and the cell's ports are the input, the cascode gate, the outputs and the rail, in that order. With a diode branch, the diode's cascode drain is the input and holds the mirror gate, which sets the mirror drains one cascode gate-source voltage below the cascode gate (the wide-swing connection).
+
 ## Tile
 
-`bias_tile` holds the beta-multiplier current reference for now. Its cells sit in tiers above and below one routing channel. Each cell's Metal3 trunks run straight on to the channel, where a Via3 pair joins each to a Metal4 track of its net, and `VDD`, `VSS` and `isnk0` are the tile's pins on Metal4 at the channel's left end. The supply tracks are 2 um wide. The placement keeps the trunks of different nets apart, and the router refuses any Metal3 or Metal4 of two nets closer than the spacing rule. The tile's SPICE view is written from the same table of instances and nets, so LVS of the tile checks the routing. The design of the reference and its figures are in `doc/datasheet.rst`.
+`bias_tile` holds the beta-multiplier current reference and the distribution tree for now. Its cells sit in tiers above and below one routing channel. Each cell's Metal3 trunks run straight on to the channel, where a Via3 pair joins each to a Metal4 track of its net, and `VDD`, `VSS`, `isnk0` to `isnk3`, `isrc0` and `isrc1` are the tile's pins on Metal4 at the channel's left end. The supply tracks are 2 um wide. The placement keeps the trunks of different nets apart, and the router refuses any Metal3 or Metal4 of two nets closer than the spacing rule. The tile's SPICE view is written from the same table of instances and nets, so LVS of the tile checks the routing. The design of the reference and its figures are in `doc/datasheet.rst`.
 
 | cell | contents |
 |---|---|
 | `core_pair` | NMOS pair 1:15 near weak inversion, common centroid, an island for each unit |
 | `core_mirror` | PMOS mirror of the core with its diode on the degenerated branch and the copy into the output |
-| `core_pcascode`, `core_ncascode` | cascodes of the core mirror's output, of the degenerated device, of the output diode and of `isnk0` |
-| `output_sink` | moderate-inversion output diode and its 1:2 copy into `isnk0` |
+| `core_pcascode`, `core_ncascode` | cascodes of the core mirror's output and its copy, and of the degenerated device |
+| `dist_sink` | cascode mirror of the moderate-inversion diode into `isnk0` to `isnk3`, 1:2 |
+| `dist_source` | cascode mirror of the core's PMOS gate into `isrc0` and `isrc1` |
 | `bias_n`, `bias_p` | cascode bias (two stacked NMOS diodes for `vcn`, a PMOS diode for `vcp`) and the start-up pull-up |
 | `start_sense`, `start_inject` | start-up sense and injectors, and the sink of the `vcp` branch |
 | `core_rppd`, `core_rsil` | the core resistor, one rppd unit in series with 32 rsil units |
-| `sink_mirror`, `source_mirror` | library examples of the distribution mirrors, not yet in the tile |
+| `sink_mirror`, `source_mirror` | library examples of plain mirrors, not in the tile |
 
 ## Benches
 
@@ -50,11 +54,12 @@ The benches are plain ngspice decks in `benches/`, fed from `{vdd}`, that `signo
 
 | bench | analysis | figures |
 |---|---|---|
-| `dc` | .op with `isnk0` at 0.6 V | `iref_ua`, `itotal_ua` |
+| `dc` | .op with the sinks at 0.6 V and the sources at 0.6 V below `VDD` | `iref_ua` (`isnk0`), `isnk1_ua` to `isnk3_ua`, `isrc0_ua`, `isrc1_ua`, `itotal_ua` |
 | `line` | .dc of `VDD` from 1.08 V to 1.32 V | `iref_change_pct`, and the degenerated device's drain at both ends |
 | `startup` | two ngspice runs by `benches/startup.py`: a 1 us supply ramp over 12 us, and a run at constant `VDD` from a held-off core and cascode bias | `t90_us`, `iref_ua`, `held_iref_ua` |
 | `psrr` | .ac on `VDD` | `psrr_db` at 1 kHz, and at 1 MHz |
-| `mc` | the `dc` operating point with mismatch, 40 fixed seeds | `iref_ua` |
+| `mc` | .op with mismatch and every output at 0.6 V, 40 fixed seeds | `iref_ua`, `mismatch_pct` (`isnk0` against `isnk1`), `src_mismatch_pct` (`isrc0` against `isrc1`) |
+| `zout` | .ac at 1 kHz on `isnk0` at 0.6 V and on `isrc0` at 0.6 V below `VDD`, and a .dc sweep of each away from that point | `rout_mohm`, `src_rout_mohm`, and `compliance_v`, `src_compliance_v`, the output voltage at which the current is 1% below its value there |
 
 ## Design scripts
 
@@ -62,6 +67,7 @@ The benches are plain ngspice decks in `benches/`, fed from `{vdd}`, that `signo
 |---|---|
 | `python -m aalbiasprims.design.resistor_ratio OHMS` | simulates one rppd and one rsil unit as extracted at -40 C, 27 C and 125 C and the three resistor corners, and splits a resistor for the least spread of T/R |
 | `python -m aalbiasprims.design.reference` | the mismatch budget of the reference, each stage's sigma at its sizes and the area that its share needs |
+| `python -m aalbiasprims.design.distribution` | three sigma of each pair of distribution outputs at its largest gm/Id over the corners, the area for 2.5%, and the `isnk0` area that the reference's share for the NMOS diode and output needs |
 
 ## Own checks
 
@@ -75,6 +81,6 @@ Run as `python -m aalbiasprims.checks NAME GDS... [--netlist FILE]`, and on ever
 | `guard_rings` | each group lies alone in the hole of exactly one closed tap ring of its kind, contacted under Metal1 along all four sides with no gap over 1 um between contacts, and tied by metal to a label of the group's bulk net, and no active device lies outside a ring |
 | `klayout_lvs` | the kit's KLayout LVS matches the cell against its netlist |
 
-`centroids` and `surroundings` fail a cell that has no matched MOS group, so pytest runs them on the matched cells only. Devices of no matched group (`bias_n`, `bias_p`) must lie in a ring's hole, and that ring is held to the same sides and tie as a group's. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
+`centroids` and `surroundings` fail a cell that has no matched MOS group, so pytest runs them on the matched cells only. Devices of no matched group (`bias_n`, `bias_p`, `core_ncascode`) must lie in a ring's hole, and that ring is held to the same sides and tie as a group's. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
 
 `signoff` runs LVS with Magic and Netgen. The kit's KLayout LVS, which the requirements name, is run by `klayout_lvs` as a stand-in, and that gap stays open as a `tool:` row in `signoff/pending`. Netgen merges the series units of a resistor array and compares no resistor sizes, so a wrong unit count passes `signoff`'s lvs and is caught by `klayout_lvs`, which compares the merged length.
