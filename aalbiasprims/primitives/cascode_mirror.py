@@ -61,15 +61,7 @@ class CascodeMirror:
             object.__setattr__(self, "cascode_ratios", self.ratios)
         if len(self.cascode_ratios) != len(self.ratios):
             raise ValueError(f"cascode_ratios: {len(self.cascode_ratios)} counts for {len(self.ratios)} branches")
-        count = len(self.ratios) - self.diode
-        if not isinstance(self.outputs, tuple):
-            raise ValueError("outputs: give a tuple of names")
-        if not self.outputs:
-            object.__setattr__(self, "outputs", tuple(f"out{index}" for index in range(count)))
-        if len(self.outputs) != count:
-            raise ValueError(f"outputs: {len(self.outputs)} names for {count} outputs")
-        for output in self.outputs:
-            fields.name(output, "outputs")
+        object.__setattr__(self, "outputs", fields.outputs(self.outputs, len(self.ratios) - self.diode))
         fields.name(self.input, "input")
         fields.name(self.cascode_gate, "cascode_gate")
         if self.rail:

@@ -37,3 +37,15 @@ def choice(value, field, choices):
     if value not in choices:
         raise ValueError(f"{field}: {value!r} is not one of {', '.join(map(str, choices))}")
     return value
+
+
+def outputs(value, count):
+    """Output names, out0 onwards when none are given, one for each of count outputs."""
+    if not isinstance(value, tuple):
+        raise ValueError("outputs: give a tuple of names")
+    value = value or tuple(f"out{index}" for index in range(count))
+    if len(value) != count:
+        raise ValueError(f"outputs: {len(value)} names for {count} outputs")
+    for output in value:
+        name(output, "outputs")
+    return value

@@ -34,14 +34,7 @@ class Mirror:
             raise ValueError("ratios: give a tuple of the diode and at least one output")
         for ratio in self.ratios:
             fields.whole(ratio, "ratios")
-        if not isinstance(self.outputs, tuple):
-            raise ValueError("outputs: give a tuple of names")
-        if not self.outputs:
-            object.__setattr__(self, "outputs", tuple(f"out{index}" for index in range(len(self.ratios) - 1)))
-        if len(self.outputs) != len(self.ratios) - 1:
-            raise ValueError(f"outputs: {len(self.outputs)} names for {len(self.ratios) - 1} outputs")
-        for output in self.outputs:
-            fields.name(output, "outputs")
+        object.__setattr__(self, "outputs", fields.outputs(self.outputs, len(self.ratios) - 1))
         fields.name(self.input, "input")
         if len({self.input, *self.outputs}) != len(self.outputs) + 1:
             raise ValueError("outputs: the input and every output must be nets of their own")
