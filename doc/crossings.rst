@@ -3,18 +3,18 @@ Crossing corners
 
 The corners that CI runs (tt, slow and fast) tie process, supply and passives together. The crossings of the specification's ranges are run outside CI through ``signoff/bias_tile_crossings.toml``, which includes the locked corners and the locked crossing corners, before a block's rows count as closed. A crossing that misses a row is mended and added to the CI corners, or listed here with its reason.
 
-Reference
----------
+Reference and distribution
+--------------------------
 
-``dc`` and ``startup`` ran on the extracted tile at commit a1ed65f with
+``dc``, ``startup`` and ``zout`` ran on the extracted tile at commit 63f1dff, the reference with the distribution tree, with
 
 .. code-block:: sh
 
-   signoff sim signoff/bias_tile_crossings.toml dc startup \
+   signoff sim signoff/bias_tile_crossings.toml dc startup zout \
        --corner slow_cold,fast_hot_low,slow_low_passives,fast_high_passives,sf,fs \
-       --at temp=-40,27,125 -j 6 --out /tmp/cross
+       --at temp=-40,27,125 -j 4 --out /tmp/cross
 
-Every row that the two benches print was met at all 18 points, so no crossing was added to the CI corners.
+Every row that the three benches print was met at all 18 points, so no crossing was added to the CI corners. ``zout``'s figures have no limit.
 
 .. list-table::
    :header-rows: 1
@@ -25,41 +25,69 @@ Every row that the two benches print was met at all 18 points, so no crossing wa
      - ``itotal_ua``
      - ``t90_us``
      - ``held_iref_ua``
+     - ``rout_mohm``
+     - ``compliance_v``
+     - ``src_rout_mohm``
+     - ``src_compliance_v``
    * - slow_cold (ss, 1.08 V, wcs)
      - -40 / 27 / 125
-     - 7.618 / 7.957 / 8.387
-     - 12.56 / 13.18 / 13.98
-     - 1.257 / 0.820 / 0.384
-     - 7.618 / 7.957 / 8.387
+     - 7.547 / 7.878 / 8.295
+     - 20.04 / 21.00 / 22.21
+     - 1.720 / 1.207 / 1.046
+     - 7.547 / 7.878 / 8.295
+     - 14.2 / 13.6 / 12.8
+     - 0.358 / 0.346 / 0.335
+     - 201 / 335 / 262
+     - 0.880 / 0.845 / 0.794
    * - fast_hot_low (ff, 1.08 V, bcs)
      - -40 / 27 / 125
-     - 10.47 / 10.91 / 11.65
-     - 17.62 / 18.40 / 19.75
-     - 0.384 / 0.292 / 0
-     - 10.47 / 10.91 / 11.65
+     - 10.352 / 10.782 / 11.515
+     - 27.87 / 29.09 / 31.16
+     - 0.617 / 0.640 / 0.393
+     - 10.352 / 10.782 / 11.515
+     - 11.7 / 11.4 / 9.7
+     - 0.326 / 0.321 / 0.337
+     - 267 / 322 / 113
+     - 0.853 / 0.817 / 0.764
    * - slow_low_passives (ss, 1.2 V, bcs)
      - -40 / 27 / 125
-     - 10.28 / 10.76 / 11.40
-     - 17.01 / 17.90 / 19.06
-     - 0.724 / 0.548 / 0.260
-     - 10.28 / 10.77 / 11.40
+     - 10.177 / 10.655 / 11.280
+     - 27.10 / 28.47 / 30.26
+     - 1.022 / 0.845 / 0.819
+     - 10.177 / 10.655 / 11.281
+     - 11.6 / 11.2 / 10.4
+     - 0.375 / 0.367 / 0.364
+     - 182 / 260 / 151
+     - 0.977 / 0.937 / 0.882
    * - fast_high_passives (ff, 1.2 V, wcs)
      - -40 / 27 / 125
-     - 7.841 / 8.140 / 8.709
-     - 13.30 / 13.86 / 14.98
-     - 0.302 / 0.258 / 0
-     - 7.841 / 8.140 / 8.709
+     - 7.756 / 8.045 / 8.606
+     - 20.98 / 21.83 / 23.49
+     - 0.503 / 0.606 / 0.415
+     - 7.756 / 8.045 / 8.606
+     - 14.4 / 13.9 / 11.7
+     - 0.310 / 0.301 / 0.310
+     - 403 / 520 / 223
+     - 0.994 / 0.962 / 0.912
    * - sf (1.2 V, typ)
      - -40 / 27 / 125
-     - 8.883 / 9.269 / 9.785
-     - 14.82 / 15.53 / 16.51
-     - 0.459 / 0.391 / 0.093
-     - 8.883 / 9.269 / 9.785
+     - 8.790 / 9.167 / 9.671
+     - 23.53 / 24.63 / 26.09
+     - 0.644 / 0.644 / 0.683
+     - 8.790 / 9.167 / 9.671
+     - 12.8 / 12.4 / 11.6
+     - 0.358 / 0.348 / 0.343
+     - 252 / 361 / 208
+     - 0.989 / 0.953 / 0.902
    * - fs (1.2 V, typ)
      - -40 / 27 / 125
-     - 8.896 / 9.261 / 9.817
-     - 14.93 / 15.60 / 16.62
-     - 0.440 / 0.377 / 0
-     - 8.896 / 9.261 / 9.817
+     - 8.808 / 9.162 / 9.708
+     - 23.67 / 24.69 / 26.24
+     - 0.694 / 0.707 / 0.552
+     - 8.807 / 9.162 / 9.708
+     - 13.0 / 12.6 / 11.0
+     - 0.325 / 0.317 / 0.324
+     - 316 / 402 / 185
+     - 0.984 / 0.949 / 0.897
 
-The lowest reference current of all, 7.618 uA, and the longest start-up, 1.26 us, are at slow_cold and -40 C, the same point as the CI corner slow at -40 C. The highest of the crossings, 11.65 uA at fast_hot_low and 125 C, stays below the 11.71 uA of the CI corner fast at 125 C. The whole run took about 2 minutes on 6 cores.
+The lowest reference current of all, 7.547 uA, and the longest start-up, 1.72 us, are at slow_cold and -40 C, the same point as the CI corner slow at -40 C. The highest of the crossings, 11.51 uA at fast_hot_low and 125 C, stays below the 11.57 uA of the CI corner fast at 125 C. The least output resistance of ``isrc0``, 113 MOhm, is at fast_hot_low and 125 C, where its cascode runs in triode as it does at the CI corner fast at 125 C (69 MOhm). The sinks hold their current down to 0.375 V at most, at slow_low_passives and -40 C, and the sources need 0.318 V below ``VDD`` at most, at slow_low_passives and 125 C. The run before the distribution tree, on the reference alone at commit a1ed65f, met every row too, with the same worst points.

@@ -1,7 +1,7 @@
 bias_tile datasheet
 ===================
 
-``bias_tile`` is the bias and excitation tile of the lock-in impedance front end. It holds the current reference so far, and the distribution tree, the excitation driver and its load will join it. Unless a figure says otherwise, it comes from ``signoff run signoff/bias_tile.toml`` at commit a1ed65f, on the netlist that Magic extracted with R and C, and the corners are those of the specification.
+``bias_tile`` is the bias and excitation tile of the lock-in impedance front end. It holds the current reference and the distribution tree so far, and the excitation driver and its load will join it. Unless a figure says otherwise, it comes from ``signoff run signoff/bias_tile.toml`` at commit 63f1dff, on the netlist that Magic extracted with R and C, and the corners are those of the specification.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -40,9 +40,15 @@ Ports
      - ground and substrate
    * - ``isnk0``
      - output
-     - cascoded NMOS sink, 9.27 uA at tt and 27 C, judged with its drain at 0.6 V
+     - cascoded NMOS sink, the reference output, 9.17 uA at tt and 27 C with its drain at 0.6 V
+   * - ``isnk1`` to ``isnk3``
+     - output
+     - cascoded NMOS sinks, each equal to ``isnk0`` but for mismatch
+   * - ``isrc0``, ``isrc1``
+     - output
+     - cascoded PMOS sources, 4.56 uA at tt and 27 C with the drain 0.6 V below ``VDD``
 
-The pins are on Metal4 at the left end of the routing channel, where ``VDD`` and ``VSS`` are 2 um wide. The tile measures 119.4 um by 113.9 um (13,594 um2).
+The pins are on Metal4 at the left end of the routing channel, where ``VDD`` and ``VSS`` are 2 um wide. The tile measures 120.3 um by 138.2 um (16,624 um2).
 
 Reference
 ---------
@@ -67,9 +73,9 @@ The core resistor is one rppd unit of 0.5 um by 1 um in series with 32 rsil unit
      - 659.8
      - 658.9
 
-A PMOS copy of the core current and its cascode feed the moderate-inversion output diode (``output_sink``, 120 um2) through an NMOS cascode whose drain is the diode's gate, and ``isnk0`` is a cascoded 1:2 copy of it. The NMOS cascode bias ``vcn`` comes from two stacked diodes fed by a PMOS copy of the core, and the PMOS cascode bias ``vcp`` from a PMOS diode fed by a copy of the core's NMOS gate, which is large enough to keep the core mirror 59 mV above its saturation voltage at slow and -40 C. The margins in this paragraph come from operating points of the tile's schematic at commit a1ed65f, read from the models' vds and vdss by an ngspice deck that is not committed. The diode-side NMOS cascode of the wide-swing connection runs inside triode, by up to 164 mV at the fast corner and 125 C, which the connection tolerates. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, the cascode over ``mb`` runs 69 mV inside triode.
+A PMOS copy of the core current and its cascode feed the moderate-inversion diode of the distribution tree (below). The NMOS cascode bias ``vcn`` comes from two stacked diodes fed by a PMOS copy of the core, and the PMOS cascode bias ``vcp`` from a PMOS diode fed by a copy of the core's NMOS gate, which is large enough to keep the core mirror 59 mV above its saturation voltage at slow and -40 C. The margins in this section and the next come from operating points of the tile's schematic at commit 63f1dff, read from the models' vds and vdss at the three corners, each at -40 C, 27 C and 125 C, and at ss, bcs, 125 C and 1.08 V, by an ngspice deck that is not committed. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, the cascode over ``mb`` runs 69 mV inside triode.
 
-The start-up node is pulled up by a PMOS diode in series with a PMOS gated by ``vcn``, and pulled down by a copy of the core's NMOS gate. While the core and its cascode bias are off, the node rises and two injectors pull the core's PMOS gate and ``vcp`` low, which starts the core and both bias branches. The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. Once the core runs, ``vcn`` throttles the pull-up to 0.13 uA at most and the injectors draw 0.01 uA (the same uncommitted operating points, at eight points, the most at the fast corner, 125 C and 1.32 V).
+The start-up node is pulled up by a PMOS diode in series with a PMOS gated by ``vcn``, and pulled down by a copy of the core's NMOS gate. While the core and its cascode bias are off, the node rises and two injectors pull the core's PMOS gate and ``vcp`` low, which starts the core and both bias branches. The injector on the core's PMOS gate is 11.5 um2, twice the one on ``vcp``, because that gate also drives the two PMOS outputs. The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. Once the core runs, ``vcn`` throttles the pull-up to 0.13 uA at most and the injectors draw 0.015 uA (operating points of the schematic at commit 63f1dff, the most at the fast corner, 125 C and 1.32 V).
 
 .. list-table:: Reference figures after extraction
    :header-rows: 1
@@ -82,79 +88,208 @@ The start-up node is pulled up by a PMOS diode in series with a PMOS gated by ``
      - ``startup.iref_ua`` / ``held_iref_ua`` (7 to 13)
      - ``dc.itotal_ua``
    * - tt, -40 C
-     - 8.901
-     - 0.63
+     - 8.81
+     - 0.62
      - 0.379 / 0.388
-     - 0.457
-     - 8.901 / 8.901
-     - 14.89
+     - 0.685
+     - 8.81 / 8.81
+     - 23.62
    * - tt, 27 C
-     - 9.274
+     - 9.173
      - 0.57
      - 0.374 / 0.385
-     - 0.389
-     - 9.274 / 9.274
-     - 15.57
+     - 0.682
+     - 9.173 / 9.173
+     - 24.68
    * - tt, 125 C
-     - 9.796
-     - 0.54
+     - 9.683
+     - 0.55
      - 0.367 / 0.379
-     - 0.024
-     - 9.796 / 9.796
-     - 16.55
+     - 0.622
+     - 9.683 / 9.683
+     - 26.15
    * - slow, -40 C
-     - 7.618
-     - 0.75
+     - 7.547
+     - 0.74
      - 0.394 / 0.404
-     - 1.257
-     - 7.618 / 7.618
-     - 12.56
+     - 1.720
+     - 7.547 / 7.547
+     - 20.04
    * - slow, 27 C
-     - 7.957
+     - 7.878
      - 0.65
      - 0.386 / 0.397
-     - 0.820
-     - 7.957 / 7.957
-     - 13.18
+     - 1.207
+     - 7.878 / 7.878
+     - 21
    * - slow, 125 C
-     - 8.387
+     - 8.295
      - 0.62
      - 0.374 / 0.387
-     - 0.384
-     - 8.387 / 8.387
-     - 13.98
+     - 1.046
+     - 8.295 / 8.295
+     - 22.21
    * - fast, -40 C
-     - 10.53
+     - 10.41
      - 0.54
      - 0.366 / 0.375
-     - 0.189
-     - 10.53 / 10.53
-     - 17.90
+     - 0.377
+     - 10.41 / 10.41
+     - 28.22
    * - fast, 27 C
-     - 10.97
+     - 10.84
      - 0.50
      - 0.365 / 0.375
-     - 0.142
-     - 10.97 / 10.97
-     - 18.72
+     - 0.461
+     - 10.84 / 10.84
+     - 29.47
    * - fast, 125 C
-     - 11.71
+     - 11.57
      - 0.47
      - 0.365 / 0.377
-     - 0
-     - 11.71 / 11.71
-     - 20.14
+     - 0.297
+     - 11.57 / 11.57
+     - 31.60
 
-The least margin to a limit is at slow and -40 C, where ``isnk0`` is 7.618 uA, 8.8% above 7 uA, and the start-up takes 1.26 us after the ramp, 0.74 us inside its limit. At the top, fast and 125 C gives 11.71 uA, 9.9% under 13 uA. ``itotal_ua`` is the reference's own supply current for now, far under the 60 uA stretch row. ``startup`` ramps ``VDD`` from 0 V in 1 us and runs 12 us, and its second run starts at constant ``VDD`` with every core and cascode-bias node off. The crossing corners are in ``doc/crossings.rst``.
+The least margin to a limit is at slow and -40 C, where ``isnk0`` is 7.547 uA, 7.8% above 7 uA, and the start-up takes 1.72 us after the ramp, 0.28 us inside its limit. At the top, fast and 125 C gives 11.57 uA, 11% under 13 uA. ``itotal_ua`` is the supply current of the reference and the distribution tree with every output at its nominal load, the sources' 2 x 4.56 uA at tt included, far under the 60 uA stretch row. ``startup`` ramps ``VDD`` from 0 V in 1 us and runs 12 us, and its second run starts at constant ``VDD`` with every core and cascode-bias node off. The crossing corners are in ``doc/crossings.rst``.
 
-Supply rejection (``psrr.psrr_db``, the relative supply change over the relative change of ``isnk0``) is 31.0 dB at tt and 27 C, 29.5 dB at slow and 125 C and 32.0 dB at fast and -40 C at 1 kHz, and 8.3 dB, 7.6 dB and 9.0 dB at 1 MHz. At tt and 27 C the ``line`` change of 0.568% over 0.24 V, read the same way, gives 30.9 dB, a second calculation of the same slope.
+With the distribution tree the start-up at slow and -40 C takes 1.72 us after the ramp, against 1.26 us for the reference alone. A trace of the ramp run after extraction, at an earlier placement, showed the core idle for about 0.6 us after the ramp while the injector pulls the core's PMOS gate down, which now also carries the 192 um2 of the PMOS output mirror, and ``vcn`` then rising for about 0.6 us on the gates of the eight NMOS cascodes. Doubling the injector on that gate took the figure from 1.74 us to 1.55 us there (``signoff sim ... startup --corner slow --at temp=-40``, not committed).
+
+Supply rejection (``psrr.psrr_db``, the relative supply change over the relative change of ``isnk0``) is 31.0 dB at tt and 27 C, 29.5 dB at slow and 125 C and 32.0 dB at fast and -40 C at 1 kHz, and 12.0 dB, 12.8 dB and 11.8 dB at 1 MHz. At tt and 27 C the ``line`` change of 0.566% over 0.24 V, read the same way, gives 31.0 dB, a second calculation of the same slope.
+
+Distribution
+------------
+
+The outputs are not fed from the core's own devices, which run near weak inversion. The PMOS copy of the core current (``core_mirror`` and ``core_pcascode``, half the reference current) feeds the diode of ``dist_sink``, a cascode mirror whose four outputs are 1:2 copies of it. ``dist_source``, a cascode mirror without a diode, copies the core's PMOS gate ``gp`` into ``isrc0`` and ``isrc1``, and its mirror devices are the size of the core mirror's. The cascodes take ``vcn`` and ``vcp``, the gates that the two bias branches of the reference set.
+
+.. list-table:: Distribution cells
+   :header-rows: 1
+
+   * - cell
+     - mirror devices
+     - cascodes
+   * - ``dist_sink``
+     - NMOS, 2 um by 10 um fingers, diode 80 um2 and each output 160 um2, common centroid in 9 rows of two-unit islands
+     - NMOS, 4 um by 1 um fingers, 8 um over the diode and 16 um over each output, an island each, common centroid in 3 rows
+   * - ``dist_source``
+     - PMOS, 4 um by 6 um fingers, each output 96 um2, common centroid in 2 rows
+     - PMOS, 4 um by 1 um fingers, 16 um over each output, an island each
+
+The diode branch of ``dist_sink`` takes the wide-swing connection, in which the diode's cascode drain drives the mirror gate, so the diode's drain and the outputs' mirror drains sit at one voltage, one cascode gate-source voltage below ``vcn``. The diode-side cascode runs 57 mV to 115 mV inside triode, which the connection tolerates. At the three corners and three temperatures the output mirror devices of ``dist_sink`` keep at least 62 mV (fast, 125 C) and its output cascodes at least 98 mV (slow, 125 C) above their saturation voltages, and the cascodes 56 mV at ss, bcs, 125 C and 1.08 V. The mirror devices of ``dist_source`` keep at least 34 mV, at slow and -40 C. Its cascodes run 31 mV inside triode at fast and 125 C, because ``vcp`` is set for the core mirror, whose drain sits far from the rail, and the source's whole stack has only 0.6 V there. The output resistance of ``isrc0`` falls to 69 MOhm at that point, against 199 MOhm or more at the other eight.
+
+.. list-table:: Distribution outputs after extraction (``dc`` and ``zout``, each output alone, the others at their nominal loads)
+   :header-rows: 1
+
+   * - corner, temperature
+     - ``isnk0`` to ``isnk3`` (uA)
+     - ``isrc0``, ``isrc1`` (uA)
+     - ``rout_mohm``
+     - ``compliance_v``
+     - ``src_rout_mohm``
+     - ``src_compliance_v`` (V)
+   * - tt, -40 C
+     - 8.809 to 8.810
+     - 4.381, 4.381
+     - 12.9
+     - 0.341
+     - 285
+     - 0.987
+   * - tt, 27 C
+     - 9.173 to 9.174
+     - 4.562, 4.562
+     - 12.5
+     - 0.332
+     - 383
+     - 0.951
+   * - tt, 125 C
+     - 9.683 to 9.683
+     - 4.808, 4.808
+     - 11.4
+     - 0.332
+     - 200
+     - 0.900
+   * - slow, -40 C
+     - 7.547 to 7.547
+     - 3.748, 3.748
+     - 14.2
+     - 0.358
+     - 201
+     - 0.880
+   * - slow, 27 C
+     - 7.878 to 7.878
+     - 3.916, 3.916
+     - 13.6
+     - 0.346
+     - 335
+     - 0.845
+   * - slow, 125 C
+     - 8.295 to 8.295
+     - 4.120, 4.120
+     - 12.8
+     - 0.335
+     - 262
+     - 0.794
+   * - fast, -40 C
+     - 10.407 to 10.408
+     - 5.177, 5.177
+     - 11.6
+     - 0.327
+     - 303
+     - 1.088
+   * - fast, 27 C
+     - 10.836 to 10.836
+     - 5.390, 5.390
+     - 11.4
+     - 0.321
+     - 337
+     - 1.053
+   * - fast, 125 C
+     - 11.569 to 11.570
+     - 5.740, 5.740
+     - 9.7
+     - 0.338
+     - 69
+     - 1.000
+
+The currents come from the run of commit 63f1dff named at the top. The ``zout`` figures come from ``signoff sim signoff/bias_tile.toml zout --at temp=-40,27,125`` at the same commit, since row zout runs each corner at its own temperature only. ``rout_mohm`` is the output resistance of ``isnk0`` at 0.6 V and 1 kHz, and ``compliance_v`` the drain voltage at which its current has fallen 1% below its value at 0.6 V. ``src_rout_mohm`` and ``src_compliance_v`` are the same for ``isrc0``, from 0.6 V below ``VDD`` upwards, so that ``VDD`` minus ``src_compliance_v`` is the least headroom of the source. The sinks hold their current down to 0.358 V at most (slow, -40 C), and the sources need 0.320 V below ``VDD`` at most (fast, 125 C). The output resistance of a sink is about 12 MOhm, set by the cascode's intrinsic gain of about 20 at 0.25 V of drain-source voltage and the mirror device's own 0.4 MOhm. ``test_output_resistance_agrees_with_the_cascode_formula`` compares the ``.ac`` figure of both outputs with ro_c (1 + (gm_c + gmb_c) ro_m) + ro_m from the operating point of the schematic at tt, which it matches within 0.4%.
+
+Matching
+~~~~~~~~
+
+``python -m aalbiasprims.design.distribution`` reads gm/Id of the output devices from an operating point of the schematic at the three corners, and sizes each pair of outputs for 2.5% at three sigma at its largest gm/Id with ``aalbiasprims.design.matching``, from the kit's NMOS and PMOS coefficients. ``dist_sink`` also carries the reference's 0.6% share for the NMOS diode and output at tt, which asks for more area than 2.5% does, so that share sets its size.
+
+.. list-table:: Sizing of the outputs (commit 63f1dff)
+   :header-rows: 1
+
+   * - pair
+     - largest gm/Id (1/V)
+     - three sigma there (%)
+     - area for 2.5% (um2)
+     - area for the 0.6% share at tt (um2)
+     - area drawn (um2)
+   * - ``isnk0``, ``isnk1``
+     - 11.6, fast
+     - 1.53
+     - 59.9
+     - 123.7
+     - 160
+   * - ``isrc0``, ``isrc1``
+     - 9.7, fast
+     - 0.93
+     - 13.4
+     - none
+     - 96
+
+The rows mismatch and mismatch_src take 40 fixed-seed samples at tt. In the run named at the top they give 1.51% and 0.98% at three sigma, against the 3% limit. A run of 300 samples after extraction with ``signoff sim signoff/bias_tile.toml mc --corner tt --samples 300 --seed 9`` at commit 63f1dff gives 1.36% for ``isnk0`` against ``isnk1``, 0.93% for ``isrc0`` against ``isrc1`` and 0.95% sigma over mean for ``isnk0``. The formula predicts 1.29% and 0.86% at the gm/Id of tt (9.78 /V and 8.95 /V), so the run reads 5% and 8% above it, inside the factor of 1.5 that a second calculation is held to. For ``isnk0`` itself the reference's budget (below) predicts 0.98% sigma over mean, and the run gives 0.95%.
+
+On the schematic the ``isnk`` pair reads higher, 1.64% over 200 samples (``signoff sim signoff/bias_tile.toml mc --schematic --corner tt --samples 200`` at commit 63f1dff). The kit's mismatch model also varies each instance's drawn width by 4 nm and its length by 2 nm at one sigma, one draw for an instance whatever its multiplier, which on a 2 um finger adds 0.2% to the current of each device. The schematic holds each output as one instance of eight fingers, so that term reaches the pair whole and, added in quadrature, takes the formula's 1.29% to 1.54%. A pair of two such instances alone, outside the tile, gave 1.57% over 200 samples (an ngspice deck that is not committed). The extracted netlist holds every finger as an instance of its own (54 instances of 2 um by 10 um in ``dist_sink``'s mirror array, dummies included), which averages the width draws over eight fingers, and the run after extraction comes close to the formula.
 
 Mismatch
 --------
 
-The sigma over mean of ``isnk0`` over 40 fixed-seed mismatch samples at tt (``mc.iref_ua``, row iref_mismatch, at most 1.5%) is 0.89%. Each stage is sized for its share of the mismatch budget at tt, the row's corner. ``python -m aalbiasprims.design.reference`` takes gm/Id of every device and I R of the core from an operating point of the schematic. An offset between the pair's gates moves the current by 1 / (I R - 1 / (gm/Id)ma + 1 / (gm/Id)mb) of itself per volt, and a ratio error of the core mirror acts as an offset of that error over (gm/Id)ma.
+The sigma over mean of ``isnk0`` over 40 fixed-seed mismatch samples at tt (``mc.iref_ua``, row iref_mismatch, at most 1.5%) is 1.23%, and 0.95% over the 300 samples above. Each stage is sized for its share of the mismatch budget at tt, the row's corner. ``python -m aalbiasprims.design.reference`` takes gm/Id of every device and I R of the core from an operating point of the schematic. An offset between the pair's gates moves the current by 1 / (I R - 1 / (gm/Id)ma + 1 / (gm/Id)mb) of itself per volt, and a ratio error of the core mirror acts as an offset of that error over (gm/Id)ma.
 
-.. list-table:: Mismatch budget of the reference, one sigma of ``isnk0`` (commit a1ed65f)
+.. list-table:: Mismatch budget of the reference, one sigma of ``isnk0`` (commit 63f1dff)
    :header-rows: 1
 
    * - stage
@@ -183,20 +318,20 @@ The sigma over mean of ``isnk0`` over 40 fixed-seed mismatch samples at tt (``mc
      - 50.0
    * - NMOS diode and output
      - 0.6
-     - 0.51
-     - 0.66
-     - 120
-     - 85.2
+     - 0.53
+     - 0.69
+     - 80
+     - 61.9
    * - sum in quadrature
      - 1.19
-     - 0.97
-     - 1.26
+     - 0.98
+     - 1.27
      -
      -
 
-I R is 87.7 mV at tt and 27 C and 67.1 mV at slow and -40 C, where the loop gain rises from 13.0 /V to 17.0 /V and the spread with it. There the pair is over its share. A larger pair runs deeper in weak inversion and lowers I R with it, so it gains little (a trial pair of 64 um2 and 960 um2, not committed, gave 0.91% over 200 mismatch samples of the schematic at slow and -40 C, seeds 1 to 200). ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` at commit a1ed65f gives 1.33% after extraction, with samples from 7.295 uA to 7.876 uA, so three sigma (4.0%) stays inside the 8.8% that this corner leaves to 7 uA. The predicted 0.97% and 1.26% and the 0.89% and 1.33% of the ``mc`` bench are two calculations of each figure. A 40-sample sigma scatters by about 11%.
+I R is 87.7 mV at tt and 27 C and 67.1 mV at slow and -40 C, where the loop gain rises from 13.0 /V to 17.0 /V and the spread with it. There the pair is over its share. A larger pair runs deeper in weak inversion and lowers I R with it, so it gains little (a trial pair of 64 um2 and 960 um2, not committed, gave 0.91% over 200 mismatch samples of the schematic at slow and -40 C, seeds 1 to 200). ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` after extraction at commit dfe3905 gives 1.31%, with samples from 7.307 uA to 7.856 uA, so three sigma (3.9%) stays inside the 7.8% that this corner leaves to 7 uA. The predicted 0.98% and 1.27% and the 0.95% (300 samples at tt) and 1.31% of the ``mc`` bench are two calculations of each figure. A 40-sample sigma scatters by about 11%. In a first run of that command at commit 63f1dff, sample 30 found no operating point within ngspice's default 100 iterations, so the ``mc`` deck allows 500 (``.options itl1=500``), and the figures above come from the run with that deck, in which all 200 samples converged. At that corner the two mismatch rows read 1.79% and 1.06% at three sigma.
 
 Schematic before layout
 -----------------------
 
-Each bench ran first on the schematic at the slow corner, -40 C and 1.08 V, with ``signoff sim signoff/bias_tile.toml dc line startup psrr --schematic --corner slow --at temp=-40`` at commit a1ed65f: ``iref_ua`` 7.947, ``iref_change_pct`` 0.75, the drain of ``mb`` at 0.397 V and 0.407 V, ``t90_us`` 0.685, ``held_iref_ua`` 7.947, ``itotal_ua`` 13.10 and ``psrr_db`` 27.5. Against operating points of the schematic at the same commit, extraction lowers the current by 4.1% at slow and -40 C, 3.1% at tt and 27 C and 1.8% at fast and 125 C, most of it through the 15 Ohm that Magic's contact cut adds at each end of every rsil unit, which makes one unit 2.2% higher at 27 C and 3.6% higher at -40 C than on the schematic.
+Each bench ran first on the schematic at the slow corner, -40 C and 1.08 V, with ``signoff sim signoff/bias_tile.toml dc line startup psrr zout --schematic --corner slow --at temp=-40`` at commit 63f1dff: ``iref_ua`` 7.886, ``iref_change_pct`` 0.74, the drain of ``mb`` at 0.397 V and 0.407 V, ``t90_us`` 0.975, ``held_iref_ua`` 7.886, ``itotal_ua`` 20.93, ``psrr_db`` 27.6, ``rout_mohm`` 13.8 and ``src_rout_mohm`` 193. Against operating points of the schematic at the same commit, extraction lowers the current by 4.3% at slow and -40 C, 3.2% at tt and 27 C and 1.9% at fast and 125 C, most of it through the 15 Ohm that Magic's contact cut adds at each end of every rsil unit, which makes one unit 2.2% higher at 27 C and 3.6% higher at -40 C than on the schematic. Extraction also takes the start-up from 0.975 us to 1.72 us, through the wiring capacitance of the core's PMOS gate and of ``vcn``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, whose figures are quoted here as that reading gave them (T1 from ``signoff extract`` of one rsil unit and two ``.op`` runs), R1 to R3 from a review of the landed foundation, and U1 to U7 from a fourth reading by one fresh reviewer of the changes that the reference brought to the plan (the reference as designed, and the tile's floorplan and routing). That reviewer had the requirements, the plan, the changes and the schematic of the tile as it stood at commit 4649b11, ran ngspice on it (135 operating points, and mismatch runs of 150 to 500 samples), and worked the routing from its written rules. Figures in the failing-case column are the readings' own. Figures in the test-or-run column come from ``signoff run signoff/bias_tile.toml`` at commit a1ed65f unless they name another run.
+The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, whose figures are quoted here as that reading gave them (T1 from ``signoff extract`` of one rsil unit and two ``.op`` runs), R1 to R3 from a review of the landed foundation, and U1 to U7 from a fourth reading by one fresh reviewer of the changes that the reference brought to the plan (the reference as designed, and the tile's floorplan and routing). That reviewer had the requirements, the plan, the changes and the schematic of the tile as it stood at commit 4649b11, ran ngspice on it (135 operating points, and mismatch runs of 150 to 500 samples), and worked the routing from its written rules. Figures in the failing-case column are the readings' own. Figures in the test-or-run column come from ``signoff run signoff/bias_tile.toml`` at commit 63f1dff, the reference with the distribution tree, unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -17,14 +17,14 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - A matched array with every finger in one diffusion shorts devices that share no net, such as the two sources of the core pair. The clean tile would fail LVS.
      - serious
      - A strip is shared only where its net is the same on both sides. Every unit of a matched array sits in an island of one or two units on one source net, which ends in dummies, and the netlist lists every dummy.
-     - ``test_strips_share_diffusion_only_within_one_net`` (one source net to an island), the label-per-net test on every cell, and ``signoff`` lvs on ``core_pair``.
+     - ``test_strips_share_diffusion_only_within_one_net`` (one source net to an island) and ``test_every_cascode_unit_is_an_island_and_every_group_is_named``, the label-per-net test ``test_no_diffusion_joins_two_nets`` on every array, the two-branch cascode arrays of ``dist_source`` and ``dist_sink`` among them, and ``signoff`` lvs on ``core_pair``, ``dist_sink`` and ``dist_source``.
      - yes
    * - 2
      - Output devices of 16 um2 at the core's current density miss the 3% three-sigma mismatch row.
      - serious
-     - The outputs mirror their own moderate-inversion diode and are sized from their gm/Id for 2.5% or less.
-     - ``tests/test_matching.py`` (formula against a hand calculation, a case just past 3%, ``sink_mirror`` at 10 uA). The ``mc`` bench and a 300-sample run wait for the distribution tree.
-     - in part
+     - The outputs mirror their own moderate-inversion diode and are sized from their gm/Id for 2.5% or less. ``dist_sink`` takes 160 um2 for each output, which the reference's share for the diode and ``isnk0`` asks for. ``aalbiasprims.design.distribution`` predicts 1.53% at the largest gm/Id (fast).
+     - ``tests/test_matching.py`` (formula against a hand calculation, a case just past 3%), ``tests/test_distribution_design.py`` (the tile's outputs against the area that the formula and the share ask for, both orders of corners and devices), row mismatch at 40 samples in CI (1.51%), and 300 samples after extraction with seed 9 at commit 63f1dff (1.36%, against 1.29% predicted at tt, ``doc/datasheet.rst``).
+     - yes
    * - 3
      - An rppd-only beta-multiplier cannot hold 7 to 13 uA over corners and temperature.
      - serious
@@ -106,9 +106,9 @@ The plan of the library and the tile was reviewed before design work by reviewer
    * - S3
      - The PMOS outputs ``isrc0`` and ``isrc1`` were neither sized nor measured for matching. An 8 um2 device misses the 3% three-sigma row once its gm/Id is above about 9 /V (``three_sigma_pct`` of ``aalbiasprims.design.matching`` with the kit's PMOS coefficients), which a weakly inverted mirror reaches.
      - serious
-     - ``source_mirror`` is sized from the kit's PMOS coefficients, 32 um2 per output. The ``mc`` bench will get an ``isrc0`` to ``isrc1`` figure held to the same limit.
-     - ``test_mirror_outputs_are_sized_for_two_and_a_half_percent`` on ``source_mirror``. The figure is listed in ``signoff/pending`` under ``mismatch``.
-     - in part
+     - The PMOS outputs of ``dist_source`` are sized from the kit's PMOS coefficients. They take the core mirror's own device, 96 um2, so that they copy its current, and ``aalbiasprims.design.distribution`` asks for 13.4 um2 at their largest gm/Id (9.7 /V, fast). The ``mc`` bench prints ``src_mismatch_pct``, held by row mismatch_src to the same 3% limit.
+     - ``tests/test_distribution_design.py``, row mismatch_src at 40 samples in CI (0.98%), and 300 samples after extraction with seed 9 at commit 63f1dff (0.93%, against 0.86% predicted at tt).
+     - yes
    * - T1
      - The extracted netlist drops the rsil model's contact-end resistance (``postsim=1``), and Magic adds about 15 Ohm per contact with no temperature coefficient, so a 0.5 um by 10 um unit reads 13% high at -40 C. A core resistor sized on schematic units takes the 7.41 uA low end of the probe to about 6.6 uA after extraction.
      - serious
@@ -119,8 +119,8 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - With the probe's sizes, the output stage and the PMOS copy alone give the reference current about 1.4% sigma from mismatch, so a 1% row can't be met without gate area that the budget did not carry.
      - serious
      - The row ``iref_mismatch`` holds sigma over mean to 1.5%, with a budget for each stage (pair 0.8%, core PMOS mirror 0.5%, PMOS copy 0.4%, NMOS diode and output 0.6%) and 2300 um2 for the reference core.
-     - ``mc.iref_ua`` at 40 samples in CI (0.89%), and ``test_every_stage_of_the_tile_meets_its_share`` on the budget of ``aalbiasprims.design.reference``. The 300-sample run comes with the distribution tree.
-     - in part
+     - ``mc.iref_ua`` at 40 samples in CI (1.23%), 300 samples after extraction with seed 9 at commit 63f1dff (0.95%, against 0.98% that the budget predicts), and ``test_every_stage_of_the_tile_meets_its_share`` on the budget of ``aalbiasprims.design.reference``, whose NMOS diode and output stage is now ``dist_sink`` (80 um2 and 160 um2, 0.53% at tt).
+     - yes
    * - T3
      - The extracted netlist renumbers devices, so an ``fft`` bench that reads vds against vdss fails every run and crashes under the ``middle_weight_halved`` fault, which is no catch.
      - serious
@@ -166,14 +166,14 @@ The plan of the library and the tile was reviewed before design work by reviewer
    * - U1
      - Mismatch spread of the reference grows at the slow corner, -40 C and 1.08 V, where I R falls from 88 mV to 67 mV: sigma over mean was 1.51% (300 samples) and 1.48% (500 samples) on the schematic, on the 1.5% of row iref_mismatch, with the pair at 1.13%, the output sink at 0.77%, and the core PMOS mirror and the ``vcp`` sink at about 0.5% each because the core mirror sat 12 mV inside triode. The budget covered tt only.
      - serious
-     - The ``vcp`` sink was doubled, which takes the core mirror 59 mV into saturation there and the ``vcp`` branch out of the spread, and the output sink grew to 120 um2 and 240 um2. ``aalbiasprims.design.reference`` prints the budget at tt and at that corner (0.97% and 1.26% predicted). The pair stays at 0.99% there, over its 0.8% share, because a larger pair runs deeper in weak inversion and lowers I R with it (a trial pair of 64 um2 and 960 um2, not committed, gave 0.91% over 200 mismatch samples of the schematic, seeds 1 to 200). Three sigma at that corner fits in the 8.8% margin that the corner leaves to 7 uA.
-     - ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` after extraction (1.33%), row iref_mismatch at tt in CI, and ``test_every_stage_of_the_tile_meets_its_share`` at tt.
+     - The ``vcp`` sink was doubled, which takes the core mirror 59 mV into saturation there and the ``vcp`` branch out of the spread, and the output sink grew to 120 um2 and 240 um2. With the distribution tree the output diode and ``isnk0`` are 80 um2 and 160 um2 of longer, narrower fingers (2 um by 10 um), whose lower gm/Id keeps their share at that corner at 0.69% against 0.66%. ``aalbiasprims.design.reference`` prints the budget at tt and at that corner (0.98% and 1.27% predicted at commit 63f1dff). The pair stays at 0.99% there, over its 0.8% share, because a larger pair runs deeper in weak inversion and lowers I R with it (a trial pair of 64 um2 and 960 um2, not committed, gave 0.91% over 200 mismatch samples of the schematic, seeds 1 to 200). Three sigma at that corner fits in the 8.8% margin that the corner leaves to 7 uA.
+     - ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` after extraction (1.33% at commit a1ed65f, 1.31% at commit dfe3905, with the distribution tree and the ``mc`` deck of ``.options itl1=500``), row iref_mismatch at tt in CI, and ``test_every_stage_of_the_tile_meets_its_share`` at tt.
      - yes
    * - U2
      - Devices out of saturation that the change called saturated: at slow and -40 C the core mirror 12 mV and the NMOS core cascode 5 mV inside triode, at ss, bcs, 125 C and 1.08 V the cascode over the degenerated device 91 mV inside, and the diode-side NMOS cascode up to 131 mV inside at the fast corner and 125 C.
      - minor
-     - The core mirror now has 59 mV and the NMOS core cascode 8 mV at slow and -40 C, and the smaller core cascode lowers the degenerated device's drain. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, the core cascode stays 69 mV inside triode, and the diode-side cascode of the wide-swing connection runs up to 164 mV inside triode at the fast corner and 125 C. The datasheet says so. The line change is 0.75% at most.
-     - Row line at every corner and temperature. The margins come from operating points of the schematic at commit a1ed65f, read by an ngspice deck that is not committed, and no bench holds them.
+     - The core mirror now has 59 mV and the NMOS core cascode 8 mV at slow and -40 C, and the smaller core cascode lowers the degenerated device's drain. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, the core cascode stays 69 mV inside triode, and the diode-side cascode of the wide-swing connection runs up to 164 mV inside triode at the fast corner and 125 C (115 mV in ``dist_sink`` at commit 63f1dff). The cascodes of ``dist_source`` run 31 mV inside triode at the fast corner and 125 C, where ``isrc0`` keeps 69 MOhm of output resistance. The datasheet says so. The line change is 0.74% at most.
+     - Row line at every corner and temperature, and ``zout`` at every corner and temperature outside CI (``doc/datasheet.rst``). The margins come from operating points of the schematic at commits a1ed65f and 63f1dff, read by an ngspice deck that is not committed, and no bench holds them.
      - in part
    * - U3
      - The start-up injectors were not off once the core ran: at ff, wcs, 125 C and 1.32 V they drew 0.2 uA from the core's PMOS gate, and the start-up path 0.53 uA in all, over its 0.5 uA.
@@ -202,6 +202,6 @@ The plan of the library and the tile was reviewed before design work by reviewer
    * - U7
      - The reference alone takes 13,400 um2 against about 7,700 um2 budgeted for its parts, so the whole tile would exceed the 20,000 um2 stretch row, and the total current scaled to the fast corner and 125 C comes near the 60 uA stretch row.
      - minor
-     - No fix yet. The tile's floorplan is to be budgeted again when the distribution tree and the driver are placed (a second channel, or rotated cells). Both stretch rows print their figures.
-     - ``bias_tile.area_um2`` (13,594 um2) and ``dc.itotal_ua`` (20.1 uA at most for the reference).
+     - With the distribution tree the tiers were reordered, from trial placements of the twelve cells by a script that is not committed, to 16,624 um2, against 27,600 um2 for the first order tried. The driver and the load are still to come, so the 20,000 um2 stretch row stays at risk, and a second channel or rotated cells remain the next step. Both stretch rows print their figures.
+     - ``bias_tile.area_um2`` (16,624 um2) and ``dc.itotal_ua`` (31.6 uA at most, with the distribution tree and its loads).
      - in part
