@@ -251,7 +251,7 @@ The diode branch of ``dist_sink`` takes the wide-swing connection, in which the 
      - 69
      - 1.000
 
-The currents come from the run of commit 63f1dff named at the top. The ``zout`` figures come from ``signoff sim signoff/bias_tile.toml zout --at temp=-40,27,125`` at the same commit, since row zout runs each corner at its own temperature only. ``rout_mohm`` is the output resistance of ``isnk0`` at 0.6 V and 1 kHz, and ``compliance_v`` the drain voltage at which its current has fallen 1% below its value at 0.6 V. ``src_rout_mohm`` and ``src_compliance_v`` are the same for ``isrc0``, from 0.6 V below ``VDD`` upwards, so that ``VDD`` minus ``src_compliance_v`` is the least headroom of the source. The sinks hold their current down to 0.358 V at most (slow, -40 C), and the sources need 0.320 V below ``VDD`` at most (fast, 125 C). The output resistance of a sink is about 12 MOhm, set by the cascode's intrinsic gain of about 20 at 0.25 V of drain-source voltage and the mirror device's own 0.4 MOhm. ``test_output_resistance_agrees_with_the_cascode_formula`` compares the ``.ac`` figure of both outputs with ro_c (1 + (gm_c + gmb_c) ro_m) + ro_m from the operating point of the schematic at tt, which it matches within 0.4%.
+The currents come from the run of commit 63f1dff named at the top. The ``zout`` figures come from ``signoff sim signoff/bias_tile.toml zout --at temp=-40,27,125`` at the same commit, since row zout runs each corner at its own temperature only. ``rout_mohm`` is the output resistance of ``isnk0`` at 0.6 V and 1 kHz, and ``compliance_v`` the drain voltage at which its current has fallen 1% below its value at 0.6 V. ``src_rout_mohm`` and ``src_compliance_v`` are the same for ``isrc0``, from 0.6 V below ``VDD`` upwards, so that ``VDD`` minus ``src_compliance_v`` is the least headroom of the source. The sinks hold their current down to 0.358 V at most (slow, -40 C), and the sources need 0.320 V below ``VDD`` at most (fast, 125 C). The output resistance of a sink is about 12 MOhm, set by the cascode's intrinsic gain of 20 at 0.25 V of drain-source voltage and the mirror device's own 0.51 MOhm (the operating point of the schematic at tt and 27 C that the test below reads, at commit 63f1dff). ``test_output_resistance_agrees_with_the_cascode_formula`` compares the ``.ac`` figure of both outputs with ro_c (1 + (gm_c + gmb_c) ro_m) + ro_m from the operating point of the schematic at tt, which it matches within 0.4%.
 
 Matching
 ~~~~~~~~

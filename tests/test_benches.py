@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from aalbiasprims.design import ngspice
+from aalbiasprims.design import ngspice, reference
 from aalbiasprims.tile import bias_tile
 from aalbiasprims.views import write_views
 
@@ -31,32 +31,14 @@ def test_psrr_at_1khz_agrees_with_the_line_slope(tmp_path):
     assert abs(float(rows["psrr"]["value"]) - line_db) < 1.0
 
 
-def small_signal(netlist, paths):
+def small_signal(netlist, devices):
     """gm, gmb and gds of the named devices at the typical operating point of the schematic."""
     reads = []
-    for key, path in paths.items():
+    for key, (cell, name) in devices.items():
+        path = reference.device_path(cell, name)
         for parameter in ("gm", "gmb", "gds"):
             reads.append(f"let {key}_{parameter} = {path}[{parameter}]\nprint {key}_{parameter}")
-    loads = "\n".join([f"vsink{index} sinks isnk{index} 0" for index in range(4)]
-                      + [f"vsource{index} isrc{index} sources 0" for index in range(2)])
-    deck = f"""small-signal parameters of the outputs
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.include {netlist}
-vdd VDD 0 1.2
-vss VSS 0 0
-vsinks sinks 0 0.6
-vsources sources 0 0.6
-{loads}
-xdut VDD VSS isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 bias_tile
-.control
-optran 1 0 1 0 10u 0
-op
-{chr(10).join(reads)}
-.endc
-.end
-"""
-    return ngspice.run(deck)
+    return ngspice.run(reference.tile_deck(netlist, "tt", reads, "small-signal parameters of the outputs"))
 
 
 def test_output_resistance_agrees_with_the_cascode_formula(tmp_path):
@@ -74,12 +56,10 @@ def test_output_resistance_agrees_with_the_cascode_formula(tmp_path):
 
     # rout = ro_c (1 + (gm_c + gmb_c) ro_m) + ro_m, from the operating point of the schematic
     write_views(bias_tile, tmp_path / "views")
-    paths = {}
-    for name, cell, output in (("sink", "dist_sink", "isnk0"), ("source", "dist_source", "isrc0")):
-        model = "sg13_lv_nmos" if name == "sink" else "sg13_lv_pmos"
-        for role in ("cascode", "mirror"):
-            paths[f"{name}_{role}"] = f"@n.xdut.x{cell}.x{role}.xm{output}.n{model}"
-    figures = small_signal((tmp_path / "views" / "spice" / "bias_tile.spice").resolve(), paths)
+    devices = {f"{name}_{role}": (f"{cell}_{role}", output)
+               for name, cell, output in (("sink", "dist_sink", "isnk0"), ("source", "dist_source", "isrc0"))
+               for role in ("cascode", "mirror")}
+    figures = small_signal(tmp_path / "views" / "spice" / "bias_tile.spice", devices)
     for name in ("sink", "source"):
         cascode, mirror = f"{name}_cascode", f"{name}_mirror"
         ro_cascode, ro_mirror = 1 / figures[f"{cascode}_gds"], 1 / figures[f"{mirror}_gds"]

@@ -47,20 +47,25 @@ def arrays():
     return found
 
 
-def device(cell_name, device_name):
-    if cell_name not in arrays():
+def located(cell_name, device_name):
+    """A device of one MOS array, its array and its ngspice model instance inside the tile instance xdut."""
+    found = arrays().get(cell_name)
+    if found is None:
         raise ValueError(f"{cell_name} is not a MOS array of the tile")
-    cell, _ = arrays()[cell_name]
+    cell, path = found
     for candidate in cell.devices:
         if candidate.name == device_name:
-            return cell, candidate
+            return cell, candidate, f"@n.xdut.{path}.xm{candidate.name}.n{MODELS[cell.kind]}"
     raise ValueError(f"{cell_name} has no device {device_name}")
 
 
+def device(cell_name, device_name):
+    cell, found, _ = located(cell_name, device_name)
+    return cell, found
+
+
 def device_path(cell_name, device_name):
-    """The ngspice name of a device's model instance inside the tile instance xdut."""
-    cell, found = device(cell_name, device_name)
-    return f"@n.xdut.{arrays()[cell_name][1]}.xm{found.name}.n{MODELS[cell.kind]}"
+    return located(cell_name, device_name)[2]
 
 
 def gate_area(cell_name, device_name):
@@ -103,21 +108,14 @@ SINKS = ("isnk0", "isnk1", "isnk2", "isnk3")
 SOURCES = ("isrc0", "isrc1")
 
 
-def operating_point(netlist, corner="tt", devices=None):
-    """gm/Id of every stage device, or of the (cell, device) pairs given, and I R of the core, from one
-    .op of the tile at a corner."""
+def tile_deck(netlist, corner, reads, title):
+    """A deck of one .op of the tile at a corner with every output at its nominal load, printing I R of the
+    core and then the given control lines."""
     if corner not in CORNERS:
         raise ValueError(f"corner: {corner!r} is not one of {', '.join(CORNERS)}")
     process, resistors, temperature, supply = CORNERS[corner]
-    if devices is None:
-        devices = [(stage.cell, name) for stage in STAGES for name in (stage.first, stage.second)]
-    reads = []
-    for cell_name, name in devices:
-        key = f"{cell_name}_{name}"
-        path = device_path(cell_name, name)
-        reads.append(f"let {key}_gmid = {path}[gm] / abs({path}[ids])\nprint {key}_gmid")
     loads = [f"vsink{port} sinks {port} 0" for port in SINKS] + [f"vsource{port} {port} sources 0" for port in SOURCES]
-    deck = f"""operating point of the tile for its mismatch budget
+    return f"""{title}
 .lib cornerMOSlv.lib mos_{process}
 .lib cornerRES.lib res_{resistors}
 .include {Path(netlist).resolve()}
@@ -137,7 +135,19 @@ print ir
 .endc
 .end
 """
-    figures = ngspice.run(deck)
+
+
+def operating_point(netlist, corner="tt", devices=None):
+    """gm/Id of every stage device, or of the (cell, device) pairs given, and I R of the core, from one
+    .op of the tile at a corner."""
+    if devices is None:
+        devices = [(stage.cell, name) for stage in STAGES for name in (stage.first, stage.second)]
+    reads = []
+    for cell_name, name in devices:
+        key = f"{cell_name}_{name}"
+        path = device_path(cell_name, name)
+        reads.append(f"let {key}_gmid = {path}[gm] / abs({path}[ids])\nprint {key}_gmid")
+    figures = ngspice.run(tile_deck(netlist, corner, reads, "operating point of the tile for its mismatch budget"))
     if "ir" not in figures:
         raise RuntimeError("the operating point printed no I R")
     return figures

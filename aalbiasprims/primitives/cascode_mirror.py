@@ -78,13 +78,13 @@ class CascodeMirror:
             raise ValueError(f"outputs: {', '.join(sorted(inner & set(self.ports)))} would name a port and a "
                              "node between a mirror device and its cascode")
         fields.choice(self.pattern, "pattern", MATCHED)
-        for array, prefix in ((lambda: self.mirror, "mirror_"), (lambda: self.cascode, "cascode_")):
+        for role, ratios in (("mirror", "ratios"), ("cascode", "cascode_ratios")):
             try:
-                array()
+                getattr(self, role)
             except ValueError as error:
                 field, _, reason = str(error).partition(": ")
-                names = {"finger_width": prefix + "width", "finger_length": prefix + "length",
-                         "rows": prefix + "rows", "devices": "ratios" if prefix == "mirror_" else "cascode_ratios"}
+                names = {"finger_width": f"{role}_width", "finger_length": f"{role}_length", "rows": f"{role}_rows",
+                         "devices": ratios}
                 raise ValueError(f"{names.get(field, field)}: {reason}") from None
 
     # circuit
