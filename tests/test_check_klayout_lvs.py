@@ -1,3 +1,5 @@
+import tempfile
+
 import pytest
 from cases import lvs
 
@@ -75,3 +77,23 @@ def test_failed_run_quotes_its_error_line(tmp_path, monkeypatch):
                                     "print('summary follows')\nprint('bye')\nsys.exit(3)\n")
     failures = run("klayout_lvs", [gds], run_dir=tmp_path / "runs")
     assert len(failures) == 1 and "exited with 3 (ERROR : layer map is broken)" in failures[0]
+
+
+def test_relative_run_dir_reads_the_verdict_where_the_kit_wrote_it(tmp_path, monkeypatch):
+    gds = lvs.draw(tmp_path)
+    lvs.netlist(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert run("klayout_lvs", [gds], run_dir="lvs_rel") == []
+    assert (tmp_path / "lvs_rel" / "nfet" / "nfet.log").is_file()
+    assert not (tmp_path / "lvs_rel" / "nfet" / "lvs_rel").exists()
+
+
+def test_failed_run_without_run_dir_leaves_no_temp_folder(tmp_path, monkeypatch):
+    gds = lvs.draw(tmp_path)
+    lvs.netlist(tmp_path, width="3u")
+    temp = tmp_path / "temp"
+    temp.mkdir()
+    monkeypatch.setattr(tempfile, "tempdir", str(temp))
+    failures = run("klayout_lvs", [gds])
+    assert len(failures) == 1 and "don't match" in failures[0] and "--run-dir" in failures[0]
+    assert list(temp.iterdir()) == []

@@ -92,8 +92,14 @@ def error_line(*texts):
     return "no output"
 
 
-def run_lvs(gds, netlist, run_dir, timeout):
+def run_lvs(gds, netlist, run_dir, timeout, kept=True):
+    """Messages of one kit LVS run in run_dir, which names its log only where the folder is kept."""
     gds = Path(gds)
+    # the kit's script takes its run_dir relative to the folder it runs in, which is run_dir itself
+    run_dir = Path(run_dir).resolve()
+    stem = gds.name.split(".")[0]
+    log = run_dir / f"{stem}.log"
+    where = f"log {log}" if kept else "give --run-dir to keep the log"
     layout = read_gds(gds)
     cell = top_cell(layout)
     if cell.name != gds.stem:
@@ -110,18 +116,16 @@ def run_lvs(gds, netlist, run_dir, timeout):
                 shapes = child.shapes(layer)
                 for text in list(shapes.each(db.Shapes.STexts)):
                     shapes.erase(text)
-        gds = Path(run_dir) / gds.name
+        gds = run_dir / gds.name
         layout.write(str(gds))
-    cdl = Path(run_dir) / f"{gds.stem}.cdl"
+    cdl = run_dir / f"{gds.stem}.cdl"
     cdl.write_text(cdl_text(Path(netlist).read_text(errors="replace")))
     if shutil.which("klayout") is None:
         raise CheckError("klayout is not on PATH")
 
     # a verdict left by an earlier run must never be read as this one's
-    stem = gds.name.split(".")[0]
-    log = Path(run_dir) / f"{stem}.log"
-    report = Path(run_dir) / f"{stem}.lvsdb"
-    for stale in (log, report, Path(run_dir) / f"{stem}_extracted.cir"):
+    report = run_dir / f"{stem}.lvsdb"
+    for stale in (log, report, run_dir / f"{stem}_extracted.cir"):
         stale.unlink(missing_ok=True)
 
     command = [os.environ.get("PYTHON_EXE") or sys.executable, str(script()), f"--layout={gds.resolve()}",
@@ -137,18 +141,18 @@ def run_lvs(gds, netlist, run_dir, timeout):
         # run_lvs.py starts klayout through a shell, so the whole process group goes
         os.killpg(process.pid, signal.SIGKILL)
         process.communicate()
-        raise CheckError(f"LVS timed out after {timeout} s (run dir {run_dir})") from None
+        raise CheckError(f"LVS timed out after {timeout} s ({where})") from None
 
     # run_lvs.py exits 0 on a mismatch too, so the verdict is taken from the log of the rule deck
     text = log.read_text(errors="replace") if log.is_file() else ""
     if process.returncode != 0:
-        raise CheckError(f"LVS exited with {process.returncode} ({error_line(output or '', text)}) in {run_dir}")
+        raise CheckError(f"LVS exited with {process.returncode} ({error_line(output or '', text)}), {where}")
     if MATCH in text and MISMATCH not in text:
         return []
     if MISMATCH not in text:
-        raise CheckError(f"LVS gave no verdict in {log}")
+        raise CheckError(f"LVS gave no verdict, {where}")
     details = mismatches(report)
-    return [f"netlists don't match ({'; '.join(details) or 'see log'}), log {log}"]
+    return [f"netlists don't match ({'; '.join(details) or 'see the log'}), {where}"]
 
 
 def check(paths, netlist=None, run_dir=None, timeout=TIMEOUT):
@@ -162,11 +166,11 @@ def check(paths, netlist=None, run_dir=None, timeout=TIMEOUT):
         directory = Path(run_dir) / Path(gds).stem if run_dir else Path(tempfile.mkdtemp(prefix="klayout_lvs_"))
         directory.mkdir(parents=True, exist_ok=True)
         try:
-            found = run_lvs(gds, netlist or netlist_path(gds), directory, timeout)
+            found = run_lvs(gds, netlist or netlist_path(gds), directory, timeout, kept=bool(run_dir))
         except CheckError as error:
             found = [str(error)]
+        finally:
+            if not run_dir:
+                shutil.rmtree(directory, ignore_errors=True)
         failures += [f"{gds}: {message}" for message in found]
-        # keep the run directory of a failed run for inspection
-        if not run_dir and (not found or not any(directory.iterdir())):
-            shutil.rmtree(directory, ignore_errors=True)
     return failures
