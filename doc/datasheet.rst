@@ -153,7 +153,7 @@ The start-up node is pulled up by a PMOS diode in series with a PMOS gated by ``
 
 The least margin to a limit is at slow and -40 C, where ``isnk0`` is 7.547 uA, 7.8% above 7 uA, and the start-up takes 1.72 us after the ramp, 0.28 us inside its limit. At the top, fast and 125 C gives 11.57 uA, 11% under 13 uA. ``itotal_ua`` is the supply current of the reference and the distribution tree with every output at its nominal load, the sources' 2 x 4.56 uA at tt included, far under the 60 uA stretch row. ``startup`` ramps ``VDD`` from 0 V in 1 us and runs 12 us, and its second run starts at constant ``VDD`` with every core and cascode-bias node off. The crossing corners are in ``doc/crossings.rst``.
 
-With the distribution tree the start-up at slow and -40 C takes 1.72 us after the ramp, against 1.26 us for the reference alone. A trace of the ramp run after extraction, at an earlier placement, showed the core idle for about 0.6 us after the ramp while the injector pulls the core's PMOS gate down, which now also carries the 192 um2 of the PMOS output mirror, and ``vcn`` then rising for about 0.6 us on the gates of the eight NMOS cascodes. Doubling the injector on that gate took the figure from 1.74 us to 1.55 us there (``signoff sim ... startup --corner slow --at temp=-40``, not committed).
+With the distribution tree the start-up at slow and -40 C takes 1.72 us after the ramp, against 1.26 us for the reference alone (``signoff run`` at commit a1ed65f). The tree adds the 192 um2 of the PMOS output mirror to the core's PMOS gate, which the injector must pull down, and the gates of the eight NMOS cascodes to ``vcn``.
 
 Supply rejection (``psrr.psrr_db``, the relative supply change over the relative change of ``isnk0``) is 31.0 dB at tt and 27 C, 29.5 dB at slow and 125 C and 32.0 dB at fast and -40 C at 1 kHz, and 12.0 dB, 12.8 dB and 11.8 dB at 1 MHz. At tt and 27 C the ``line`` change of 0.566% over 0.24 V, read the same way, gives 31.0 dB, a second calculation of the same slope.
 
@@ -282,7 +282,7 @@ Matching
 
 The rows mismatch and mismatch_src take 40 fixed-seed samples at tt. In the run named at the top they give 1.51% and 0.98% at three sigma, against the 3% limit. A run of 300 samples after extraction with ``signoff sim signoff/bias_tile.toml mc --corner tt --samples 300 --seed 9`` at commit 63f1dff gives 1.36% for ``isnk0`` against ``isnk1``, 0.93% for ``isrc0`` against ``isrc1`` and 0.95% sigma over mean for ``isnk0``. The formula predicts 1.29% and 0.86% at the gm/Id of tt (9.78 /V and 8.95 /V), so the run reads 5% and 8% above it, inside the factor of 1.5 that a second calculation is held to. For ``isnk0`` itself the reference's budget (below) predicts 0.98% sigma over mean, and the run gives 0.95%.
 
-On the schematic the ``isnk`` pair reads higher, 1.64% over 200 samples (``signoff sim signoff/bias_tile.toml mc --schematic --corner tt --samples 200`` at commit 63f1dff). The kit's mismatch model also varies each instance's drawn width by 4 nm and its length by 2 nm at one sigma, one draw for an instance whatever its multiplier, which on a 2 um finger adds 0.2% to the current of each device. The schematic holds each output as one instance of eight fingers, so that term reaches the pair whole and, added in quadrature, takes the formula's 1.29% to 1.54%. A pair of two such instances alone, outside the tile, gave 1.57% over 200 samples (an ngspice deck that is not committed). The extracted netlist holds every finger as an instance of its own (54 instances of 2 um by 10 um in ``dist_sink``'s mirror array, dummies included), which averages the width draws over eight fingers, and the run after extraction comes close to the formula.
+On the schematic the ``isnk`` pair reads higher, 1.64% over 200 samples (``signoff sim signoff/bias_tile.toml mc --schematic --corner tt --samples 200`` at commit 63f1dff). The kit's mismatch model also varies each instance's drawn width by 4 nm and its length by 2 nm at one sigma, one draw for an instance whatever its multiplier, which on a 2 um finger adds 0.2% to the current of each device. The schematic holds each output as one instance of eight fingers, so that term reaches the pair whole and, added in quadrature, takes the formula's 1.29% to 1.54%. The extracted netlist holds every finger as an instance of its own (54 instances of 2 um by 10 um in ``dist_sink``'s mirror array, dummies included), which averages the width draws over eight fingers, and the run after extraction comes close to the formula.
 
 Mismatch
 --------
@@ -329,7 +329,7 @@ The sigma over mean of ``isnk0`` over 40 fixed-seed mismatch samples at tt (``mc
      -
      -
 
-I R is 87.7 mV at tt and 27 C and 67.1 mV at slow and -40 C, where the loop gain rises from 13.0 /V to 17.0 /V and the spread with it. There the pair is over its share. A larger pair runs deeper in weak inversion and lowers I R with it, so it gains little (a trial pair of 64 um2 and 960 um2, not committed, gave 0.91% over 200 mismatch samples of the schematic at slow and -40 C, seeds 1 to 200). ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` after extraction at commit dfe3905 gives 1.31%, with samples from 7.307 uA to 7.856 uA, so three sigma (3.9%) stays inside the 7.8% that this corner leaves to 7 uA. The predicted 0.98% and 1.27% and the 0.95% (300 samples at tt) and 1.31% of the ``mc`` bench are two calculations of each figure. A 40-sample sigma scatters by about 11%. In a first run of that command at commit 63f1dff, sample 30 found no operating point within ngspice's default 100 iterations, so the ``mc`` deck allows 500 (``.options itl1=500``), and the figures above come from the run with that deck, in which all 200 samples converged. At that corner the two mismatch rows read 1.79% and 1.06% at three sigma.
+I R is 87.7 mV at tt and 27 C and 67.1 mV at slow and -40 C, where the loop gain rises from 13.0 /V to 17.0 /V and the spread with it. There the pair is over its share. A larger pair runs deeper in weak inversion and lowers I R with it, which raises the loop gain and takes back part of what the area gains. ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` after extraction at commit dfe3905 gives 1.31%, with samples from 7.307 uA to 7.856 uA, so three sigma (3.9%) stays inside the 7.8% that this corner leaves to 7 uA. The predicted 0.98% and 1.27% and the 0.95% (300 samples at tt) and 1.31% of the ``mc`` bench are two calculations of each figure. A 40-sample sigma scatters by about 11%. In a first run of that command at commit 63f1dff, sample 30 found no operating point within ngspice's default 100 iterations, so the ``mc`` deck allows 500 (``.options itl1=500``), and the figures above come from the run with that deck, in which all 200 samples converged. At that corner the two mismatch rows read 1.79% and 1.06% at three sigma.
 
 Schematic before layout
 -----------------------

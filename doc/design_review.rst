@@ -166,7 +166,7 @@ The plan of the library and the tile was reviewed before design work by reviewer
    * - U1
      - Mismatch spread of the reference grows at the slow corner, -40 C and 1.08 V, where I R falls from 88 mV to 67 mV: sigma over mean was 1.51% (300 samples) and 1.48% (500 samples) on the schematic, on the 1.5% of row iref_mismatch, with the pair at 1.13%, the output sink at 0.77%, and the core PMOS mirror and the ``vcp`` sink at about 0.5% each because the core mirror sat 12 mV inside triode. The budget covered tt only.
      - serious
-     - The ``vcp`` sink was doubled, which takes the core mirror 59 mV into saturation there and the ``vcp`` branch out of the spread, and the output sink grew to 120 um2 and 240 um2. With the distribution tree the output diode and ``isnk0`` are 80 um2 and 160 um2 of longer, narrower fingers (2 um by 10 um), whose lower gm/Id keeps their share at that corner at 0.69% against 0.66%. ``aalbiasprims.design.reference`` prints the budget at tt and at that corner (0.98% and 1.27% predicted at commit 63f1dff). The pair stays at 0.99% there, over its 0.8% share, because a larger pair runs deeper in weak inversion and lowers I R with it (a trial pair of 64 um2 and 960 um2, not committed, gave 0.91% over 200 mismatch samples of the schematic, seeds 1 to 200). Three sigma at that corner fits in the 8.8% margin that the corner leaves to 7 uA.
+     - The ``vcp`` sink was doubled, which takes the core mirror 59 mV into saturation there and the ``vcp`` branch out of the spread, and the output sink grew to 120 um2 and 240 um2. With the distribution tree the output diode and ``isnk0`` are 80 um2 and 160 um2 of longer, narrower fingers (2 um by 10 um), whose lower gm/Id keeps their share at that corner at 0.69% against 0.66%. ``aalbiasprims.design.reference`` prints the budget at tt and at that corner (0.98% and 1.27% predicted at commit 63f1dff). The pair stays at 0.99% there, over its 0.8% share, because a larger pair runs deeper in weak inversion and lowers I R with it. Three sigma at that corner fits in the 8.8% margin that the corner leaves to 7 uA.
      - ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` after extraction (1.33% at commit a1ed65f, 1.31% at commit dfe3905, with the distribution tree and the ``mc`` deck of ``.options itl1=500``), row iref_mismatch at tt in CI, and ``test_every_stage_of_the_tile_meets_its_share`` at tt.
      - yes
    * - U2
@@ -202,6 +202,6 @@ The plan of the library and the tile was reviewed before design work by reviewer
    * - U7
      - The reference alone takes 13,400 um2 against about 7,700 um2 budgeted for its parts, so the whole tile would exceed the 20,000 um2 stretch row, and the total current scaled to the fast corner and 125 C comes near the 60 uA stretch row.
      - minor
-     - With the distribution tree the tiers were reordered, from trial placements of the twelve cells by a script that is not committed, to 16,624 um2, against 27,600 um2 for the first order tried. The driver and the load are still to come, so the 20,000 um2 stretch row stays at risk, and a second channel or rotated cells remain the next step. Both stretch rows print their figures.
+     - With the distribution tree the tiers were reordered, and the tile measures 16,624 um2. The driver and the load are still to come, so the 20,000 um2 stretch row stays at risk, and a second channel or rotated cells remain the next step. Both stretch rows print their figures.
      - ``bias_tile.area_um2`` (16,624 um2) and ``dc.itotal_ua`` (31.6 uA at most, with the distribution tree and its loads).
      - in part
