@@ -66,3 +66,32 @@ def test_output_resistance_agrees_with_the_cascode_formula(tmp_path):
         gain = (figures[f"{cascode}_gm"] + figures[f"{cascode}_gmb"]) * ro_mirror
         formula = (ro_cascode * (1 + gain) + ro_mirror) / 1e6
         assert simulated[name] == pytest.approx(formula, rel=0.05), (name, simulated[name], formula)
+
+
+def test_margin_agrees_with_the_node_voltages_and_two_id_over_gm(tmp_path):
+    command = ["signoff", "sim", "--out", str(tmp_path), "signoff/bias_tile_schematic.toml", "margins", "--schematic",
+               "--corner", "tt", "--at", "temp=27"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    log = next((tmp_path / "spec" / "margins").glob("tt*/run.log")).read_text()
+    bench = {name: float(value) for name, value in re.findall(r"^(\w+_mv) = (\S+)$", log, re.MULTILINE)}
+
+    # the same operating point, read as node voltages and as 2 Id / gm
+    write_views(bias_tile, tmp_path / "views")
+    nodes = {("dist_sink_mirror", "isnk0"): ("xdut.xdist_sink.isnk0_m", "VSS"),
+             ("dist_source_mirror", "isrc0"): ("xdut.xdist_source.isrc0_m", "VDD")}
+    reads = []
+    for (cell, name), (drain, source) in nodes.items():
+        path, key = reference.device_path(cell, name), f"{cell}_{name}"
+        reads += [f"let {key}_across = abs(v({drain}) - v({source}))", f"let {key}_vds = abs({path}[vds])",
+                  f"let {key}_vdss = abs({path}[vdss])", f"let {key}_square = 2 * abs({path}[ids]) / {path}[gm]",
+                  f"print {key}_across {key}_vds {key}_vdss {key}_square"]
+    deck = reference.tile_deck(tmp_path / "views" / "spice" / "bias_tile.spice", "tt", reads, "margin cross-check")
+    figures = ngspice.run(deck, timeout=None)
+    for cell, name in nodes:
+        key = f"{cell}_{name}"
+        assert figures[f"{key}_vds"] == pytest.approx(figures[f"{key}_across"], abs=1e-3)
+        assert 1 / 1.5 < figures[f"{key}_vdss"] / figures[f"{key}_square"] < 1.5, figures
+        margin = (figures[f"{key}_across"] - figures[f"{key}_vdss"]) * 1000
+        assert bench[f"{key}_mv"] == pytest.approx(margin, abs=1.0)
