@@ -61,6 +61,8 @@ The benches are plain ngspice decks in `benches/`, fed from `{vdd}`, that `signo
 | `mc` | .op with mismatch and every output at 0.6 V, 40 fixed seeds | `iref_ua`, `mismatch_pct` (`isnk0` against `isnk1`), `src_mismatch_pct` (`isrc0` against `isrc1`) |
 | `zout` | .ac at 1 kHz on `isnk0` at 0.6 V and on `isrc0` at 0.6 V below `VDD`, and a .dc sweep of each away from that point | `rout_mohm`, `src_rout_mohm`, and `compliance_v`, `src_compliance_v`, the output voltage at which the current is 1% below its value there |
 
+The bench `margins`, vds minus vdss of every device at the operating point and the least of them, runs on the schematic from `signoff/bias_tile_schematic.toml` and not in `signoff run`.
+
 ## Design scripts
 
 | script | does |
@@ -68,6 +70,7 @@ The benches are plain ngspice decks in `benches/`, fed from `{vdd}`, that `signo
 | `python -m aalbiasprims.design.resistor_ratio OHMS` | simulates one rppd and one rsil unit as extracted at -40 C, 27 C and 125 C and the three resistor corners, and splits a resistor for the least spread of T/R |
 | `python -m aalbiasprims.design.reference` | the mismatch budget of the reference, each stage's sigma at its sizes and the area that its share needs |
 | `python -m aalbiasprims.design.distribution` | three sigma of each pair of distribution outputs at its largest gm/Id over the corners, the area for 2.5%, and the `isnk0` area that the reference's share for the NMOS diode and output needs |
+| `python -m aalbiasprims.design.margins --deck` | prints the deck of the `margins` bench, committed as `benches/margins.sp`, from the tile's arrays |
 
 ## Own checks
 
