@@ -7,7 +7,7 @@ from pathlib import Path
 # signoff starts this script from the project's root, whose package must win over an installed copy of another tree
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from aalbiasprims.design import margins  # noqa: E402
+from aalbiasprims.design import margins
 
 WORD = re.compile(r"\w+")
 FIGURE = re.compile(r"(\w+)\s*=\s*(\S+)")
