@@ -88,7 +88,7 @@ def test_margin_agrees_with_the_node_voltages_and_two_id_over_gm(tmp_path):
                   f"let {key}_vdss = abs({path}[vdss])", f"let {key}_square = 2 * abs({path}[ids]) / {path}[gm]",
                   f"print {key}_across {key}_vds {key}_vdss {key}_square"]
     deck = reference.tile_deck(tmp_path / "views" / "spice" / "bias_tile.spice", "tt", reads, "margin cross-check")
-    figures = ngspice.run(deck, timeout=None)
+    figures = ngspice.run(deck)
     for cell, name in nodes:
         key = f"{cell}_{name}"
         assert figures[f"{key}_vds"] == pytest.approx(figures[f"{key}_across"], abs=1e-3)

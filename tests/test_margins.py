@@ -64,8 +64,9 @@ def test_deck_prints_a_margin_for_every_device_of_the_tile_netlist():
 
 def test_left_out_devices_are_devices_of_the_tile(monkeypatch):
     saturated = margins.saturated_names()
-    assert len(saturated) == len(margins.devices()) - len(margins.LEFT_OUT)
-    assert not {margins.margin_name(*pair) for pair in margins.LEFT_OUT} & set(saturated)
+    skipped = set(margins.LEFT_OUT) | set(margins.diodes())
+    assert len(saturated) == len(margins.devices()) - len(skipped)
+    assert not {margins.margin_name(*pair) for pair in skipped} & set(saturated)
     monkeypatch.setattr(margins, "LEFT_OUT", margins.LEFT_OUT + (("start_inject", "mcopy"),))
     with pytest.raises(ValueError, match="mcopy"):
         margins.saturated_names()
@@ -76,17 +77,18 @@ def test_left_out_devices_are_devices_of_the_tile(monkeypatch):
 @pytest.mark.parametrize("reverse", [False, True])
 @pytest.mark.parametrize("low, high", [(12.5, 30.0), (30.0, 12.5)])
 def test_least_margin_and_device_do_not_depend_on_order(tmp_path, reverse, low, high):
-    first, second = "dist_source_cascode_isrc0_mv", "core_pair_ma_mv"
+    first, second = "dist_source_cascode_isrc0_mv", "core_ncascode_mcore_mv"
     body = lines(figures(**{first: low, second: high}))
     write_log(tmp_path, body[::-1] if reverse else body)
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
-    expected = "dist_source_cascode isrc0" if low < high else "core_pair ma"
+    expected = "dist_source_cascode isrc0" if low < high else "core_ncascode mcore"
     assert result.stdout.splitlines() == [f"least_margin_mv = {min(low, high):g}", f"least margin at {expected}"]
 
 
 def test_a_left_out_device_is_not_the_least(tmp_path):
     write_log(tmp_path, lines(figures(dist_sink_cascode_diode_mv=-90.0, start_inject_mbias_mv=-40.0,
+                                      start_sense_msense_mv=-110.0, core_pair_ma_mv=-30.0,
                                       dist_sink_mirror_isnk2_mv=55.0)))
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr

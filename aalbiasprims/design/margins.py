@@ -5,9 +5,10 @@ from . import reference
 
 COMMAND = "python -m aalbiasprims.design.margins --deck"
 
-# devices left out of the least margin
+# devices left out of the least margin, each out of saturation by design
 LEFT_OUT = (
     ("dist_sink_cascode", "diode"),  # wide-swing diode side, its drain is the mirror gate
+    ("start_sense", "msense"),  # holds the start-up node at VSS once the core runs
     ("start_inject", "mcore"),  # injector, off once the core runs
     ("start_inject", "mbias"),  # injector, off once the core runs
     ("bias_p", "mpull"),  # start-up pull-up, off once the core runs
@@ -52,13 +53,24 @@ def margin_names():
     return [margin_name(*pair) for pair in devices()]
 
 
+def diodes():
+    """Devices whose drain is their own gate.
+
+    A diode's margin is printed but left out of the least, because near weak inversion the model's
+    vdss can exceed the diode's own gate voltage (core_pair ma at the hot corners), which moves no copy.
+    """
+    return [(name, device.name) for name, (array, _) in reference.arrays().items() for device in array.devices
+            if device.drain == device.gate]
+
+
 def saturated_names():
-    """The margins that must be positive, every device but those of LEFT_OUT."""
+    """The margins that must be positive, every device but the diodes and those of LEFT_OUT."""
     known = set(devices())
     unknown = [pair for pair in LEFT_OUT if pair not in known]
     if unknown:
         raise ValueError(f"LEFT_OUT names no device of the tile: {unknown}")
-    return [margin_name(*pair) for pair in devices() if pair not in LEFT_OUT]
+    skipped = set(LEFT_OUT) | set(diodes())
+    return [margin_name(*pair) for pair in devices() if pair not in skipped]
 
 
 def figure_names():

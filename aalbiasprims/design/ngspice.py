@@ -7,11 +7,10 @@ from pathlib import Path
 
 from ..tech import kit_root
 
-TIMEOUT = 120
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def run(deck, timeout=TIMEOUT):
+def run(deck):
     """Run one deck in batch mode on one thread and return the figures it prints as name = value."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
@@ -21,7 +20,7 @@ def run(deck, timeout=TIMEOUT):
         (Path(folder) / "deck.sp").write_text(deck)
         environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
+                                capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
         raise RuntimeError(f"ngspice failed:\n{output[-2000:]}")
