@@ -32,7 +32,7 @@ def device_name(device):
 
 @dataclass
 class Subckt:
-    """MOS fingers and resistor units of one subckt, by device.
+    """Ports of one subckt, and its MOS fingers and resistor units by device.
 
     A MOS device is (kind, gate, (source, drain)) and a resistor device is ("resistor", model,
     (first end, second end)), each pair of nets sorted.
@@ -42,6 +42,7 @@ class Subckt:
     fingers: dict = field(default_factory=dict)
     units: dict = field(default_factory=dict)
     bulks: dict = field(default_factory=dict)
+    ports: list = field(default_factory=list)
 
     def add(self, kind, drain, gate, source, bulk, count):
         device = (kind, gate, tuple(sorted((source, drain))))
@@ -99,6 +100,17 @@ def parameters(words, number, line):
     return values
 
 
+def subckt_ports(words, number, line):
+    """The port names of a .subckt line, which end where its parameters begin."""
+    ports = []
+    for place, word in enumerate(words):
+        if word.lower() == "params:" or "=" in word:
+            parameters([item for item in words[place:] if item.lower() != "params:"], number, line)
+            break
+        ports.append(word)
+    return ports
+
+
 def logical_lines(text):
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -125,7 +137,7 @@ def parse(text):
                 raise CheckError(f"netlist line {number}: .subckt without a name")
             if words[1] in subckts:
                 raise CheckError(f"netlist line {number}: subckt {words[1]} is defined twice")
-            current = subckts[words[1]] = Subckt(words[1])
+            current = subckts[words[1]] = Subckt(words[1], ports=subckt_ports(words[2:], number, line))
         elif keyword == ".ends":
             if current is None:
                 raise CheckError(f"netlist line {number}: .ends outside a subckt")
