@@ -1,4 +1,4 @@
-from aalbiasprims.checks import centroids, guard_rings, klayout_lvs, lef_pins, surroundings
+from aalbiasprims.checks import centroids, guard_rings, klayout_lvs, lef_pins, surroundings, trunk_ties
 
 CHECKS = {
     "lef_pins": lef_pins.check,
@@ -6,10 +6,11 @@ CHECKS = {
     "guard_rings": guard_rings.check,
     "surroundings": surroundings.check,
     "klayout_lvs": klayout_lvs.check,
+    "trunk_ties": trunk_ties.check,
 }
 
 # checks that compare the layout with its SPICE view
-READ_NETLIST = ("centroids", "guard_rings", "surroundings", "klayout_lvs")
+READ_NETLIST = ("centroids", "guard_rings", "surroundings", "klayout_lvs", "trunk_ties")
 
 
 def run(name, paths, **options):
