@@ -11,6 +11,7 @@ class Sketch:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.devices = {}
+        self.ports = {}
 
     def shape(self, name, shape, cell=None):
         (cell or self.cell).shapes(self.layout.layer(*LAYERS[name])).insert(shape)
@@ -26,14 +27,20 @@ class Sketch:
         """Note a drawn finger for the netlist."""
         self.devices.setdefault((cell or self.cell).name, []).append((kind, gate, left, right, width, length))
 
+    def subckt(self, ports, cell=None):
+        """Note the ports of a cell's subckt, which otherwise come from its fingers."""
+        self.ports[(cell or self.cell).name] = list(ports)
+
     def spice(self):
         lines = [f"* {self.cell.name}"]
-        for name, fingers in self.devices.items():
+        for name in {**self.devices, **self.ports}:
+            fingers = self.devices.get(name, [])
             counts = {}
             for kind, gate, left, right, width, length in fingers:
                 key = (kind, gate, *sorted((left, right)), width, length)
                 counts[key] = counts.get(key, 0) + 1
-            ports = sorted({net for kind, *nets, _, _ in fingers for net in (*nets, default_rail(kind))})
+            ports = self.ports.get(name) or sorted({net for kind, *nets, _, _ in fingers
+                                                    for net in (*nets, default_rail(kind))})
             lines.append(f".subckt {name} {' '.join(ports)}")
             for number, ((kind, gate, first, second, width, length), count) in enumerate(counts.items()):
                 lines.append(f"XM{number} {second} {gate} {first} {default_rail(kind)} {MODELS[kind]} "
@@ -42,11 +49,11 @@ class Sketch:
         return "\n".join(lines) + "\n"
 
     def write(self, folder):
-        """Write the GDS and, when fingers were drawn, the netlist beside it."""
+        """Write the GDS and, when fingers or ports were noted, the netlist beside it."""
         path = Path(folder) / "gds" / f"{self.cell.name}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
-        if self.devices:
+        if self.devices or self.ports:
             netlist = spice_path(path)
             netlist.parent.mkdir(parents=True, exist_ok=True)
             netlist.write_text(self.spice())
