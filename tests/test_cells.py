@@ -5,6 +5,7 @@ from aalbiasprims.checks import run
 from aalbiasprims.checks.extract import layout_groups, load
 from aalbiasprims.primitives import ResistorArray
 from aalbiasprims.primitives.device_array import pitches
+from aalbiasprims.tile import TILES
 from aalbiasprims.views import spice_text, write_gds, write_views
 
 
@@ -21,7 +22,7 @@ MATCHED_ARRAYS = [name for name, array in ARRAYS.items() if array.matched_groups
 @pytest.fixture(scope="session")
 def build(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
-    for cell in CELLS.values():
+    for cell in (*CELLS.values(), *TILES.values()):
         write_views(cell, folder)
     return folder
 
@@ -34,6 +35,11 @@ def gds(build, name):
 @pytest.mark.parametrize("name", list(CELLS))
 def test_own_checks_pass_on_every_cell(build, check, name):
     assert run(check, [gds(build, name)]) == []
+
+
+@pytest.mark.parametrize("name", [*CELLS, *TILES])
+def test_trunk_ties_pass_on_every_cell_and_the_tile(build, name):
+    assert run("trunk_ties", [gds(build, name)]) == []
 
 
 @pytest.mark.parametrize("check", ["centroids", "surroundings"])
