@@ -80,6 +80,7 @@ Run as `python -m aalbiasprims.checks NAME GDS... [--netlist FILE]`, and on ever
 | `surroundings` | each device of a MOS group has the same SA and SB pairs per unit as the others, and every finger of a group has a gate on both sides at one common spacing |
 | `guard_rings` | each group lies alone in the hole of exactly one closed tap ring of its kind, contacted under Metal1 along all four sides with no gap over 1 um between contacts, and tied by metal to a label of the group's bulk net, and no active device lies outside a ring |
 | `klayout_lvs` | the kit's KLayout LVS matches the cell against its netlist |
+| `trunk_ties` | in the flattened layout, every trunk (a Metal3 polygon under a Metal3 label) has a tie, and each tie has two cuts or more in every via layer, the Via2 and Via3 cuts inside a trunk being grouped by the Metal2 or Metal4 polygon that they meet and the Via1 cuts of a tied Metal2 polygon by the Metal1 below, while every port of a subckt is labelled in the cell of its name |
 
 `centroids` and `surroundings` fail a cell that has no matched MOS group, so pytest runs them on the matched cells only. Devices of no matched group (`bias_n`, `bias_p`, `core_ncascode`) must lie in a ring's hole, and that ring is held to the same sides and tie as a group's. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
 
