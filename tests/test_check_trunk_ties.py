@@ -72,6 +72,16 @@ def test_the_single_via3_cut_is_found_below_or_above_a_pair(tmp_path, straps, pl
     assert one_cut(failures, f"Via3 tie to trunk VSS at ({x:.3f}, {place / 1000:.3f}) um"), failures
 
 
+@pytest.mark.parametrize("first, second, place", [(1, 2, trunks.BUS_Y[0]), (2, 1, trunks.BUS_Y[1]), (2, 2, None)])
+def test_ties_on_one_metal_polygon_are_counted_apart(tmp_path, first, second, place):
+    failures = run("trunk_ties", [trunks.joined(tmp_path, first, second)])
+    if place is None:
+        assert failures == []
+    else:
+        x = trunks.CUT_X[0] / 1000
+        assert one_cut(failures, f"Via2 tie to trunk VSS at ({x:.3f}, {place / 1000:.3f}) um"), failures
+
+
 @pytest.mark.parametrize("via3", [2, 1])
 def test_tie_of_a_top_cell_to_a_trunk_of_a_subcell(tmp_path, via3):
     failures = run("trunk_ties", [trunks.hierarchy(tmp_path, via3)])

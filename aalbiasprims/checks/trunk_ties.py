@@ -5,7 +5,8 @@ import klayout.db as db
 from aalbiasprims.checks import netlist as spice
 from aalbiasprims.checks.extract import check_files
 from aalbiasprims.checks.layout import CheckError, layer, read_gds, region, top_cell
-from aalbiasprims.tech import DBU_UM, METALS
+from aalbiasprims.layout import VIA_RULES
+from aalbiasprims.tech import DBU_UM, METALS, rule
 
 # the metal whose polygons part the cuts of a via layer into ties
 PARTING = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal4"}
@@ -92,13 +93,18 @@ def trunks_of(flat):
     return [trunk for trunk in trunks if trunk.labels], failures
 
 
-def parted(cuts, metal):
-    """Cuts grouped by the metal polygon that each overlaps, and the cuts that overlap none."""
+def parted(cuts, metal, name):
+    """Cuts grouped by the metal polygon that each overlaps, and the cuts that overlap none.
+
+    The cuts on one polygon part further into clusters whose neighbours lie no further apart than
+    the via layer's spacing rule, so that two ties joined by one polygon are counted apart.
+    """
+    reach = rule(VIA_RULES[name][1]) // 2 + 1
     groups = []
     for polygon in metal.interacting(cuts).each():
         members = cuts.overlapping(db.Region(polygon))
-        if not members.is_empty():
-            groups.append((polygon, members))
+        for cluster in members.sized(reach).merged().each():
+            groups.append((polygon, members.interacting(db.Region(cluster))))
     return groups, cuts.not_overlapping(metal)
 
 
@@ -129,7 +135,7 @@ def judge_trunk(flat, trunk):
     lower = flat.layers["Via1"].inside(inside)
     failures = []
     for name in ("Via2", "Via3"):
-        groups, loose = parted(flat.layers[name].inside(inside), flat.layers[PARTING[name]])
+        groups, loose = parted(flat.layers[name].inside(inside), flat.layers[PARTING[name]], name)
         failures += loose_cuts(flat, trunk, name, loose, PARTING[name])
         for metal, cuts in groups:
             trunk.ties += 1
@@ -138,7 +144,7 @@ def judge_trunk(flat, trunk):
                 continue
 
             # Via1 under a tied Metal2 polygon, a tie for each Metal1 polygon below
-            lower_groups, lower_loose = parted(lower.inside(db.Region(metal)), flat.layers["Metal1"])
+            lower_groups, lower_loose = parted(lower.inside(db.Region(metal)), flat.layers["Metal1"], "Via1")
             failures += loose_cuts(flat, trunk, "Via1", lower_loose, "Metal1")
             for _, lower_cuts in lower_groups:
                 failures += judge_tie(flat, trunk, "Via1", lower_cuts)

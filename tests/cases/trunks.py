@@ -76,6 +76,17 @@ def tied(folder, buses=((2, 2),), tracks=(2,), straps=(2,), ports=("VSS",), bare
     return sketch.write(folder)
 
 
+def joined(folder, first, second):
+    """Two bus ties to one trunk whose Metal2 pads a bar along the trunk joins into one polygon."""
+    sketch = Sketch("joined")
+    trunk(sketch, "VSS")
+    for y, via2 in zip(BUS_Y, (first, second)):
+        bus_tie(sketch, y, 2, via2)
+    sketch.box("Metal2", -100, BUS_Y[0], 100, BUS_Y[1])
+    sketch.subckt(["VSS"])
+    return sketch.write(folder)
+
+
 def hierarchy(folder, via3=2):
     """A tied trunk in a subcell, and over it a Metal4 track of the top cell with its Via3 tie."""
     sketch = Sketch("top")
