@@ -73,9 +73,9 @@ The core resistor is one rppd unit of 0.5 um by 1 um in series with 32 rsil unit
      - 659.8
      - 658.9
 
-A PMOS copy of the core current and its cascode feed the moderate-inversion diode of the distribution tree (below). The NMOS cascode bias ``vcn`` comes from two stacked diodes fed by a PMOS copy of the core, and the PMOS cascode bias ``vcp`` from a PMOS diode fed by a copy of the core's NMOS gate, which is large enough to keep the core mirror 59 mV above its saturation voltage at slow and -40 C. The margins in this section and the next come from operating points of the tile's schematic at commit 63f1dff, read from the models' vds and vdss at the three corners, each at -40 C, 27 C and 125 C, and at ss, bcs, 125 C and 1.08 V, by an ngspice deck that is not committed. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, the cascode over ``mb`` runs 69 mV inside triode.
+A PMOS copy of the core current and its cascode feed the moderate-inversion diode of the distribution tree (below). The NMOS cascode bias ``vcn`` comes from two stacked diodes fed by a PMOS copy of the core, and the PMOS cascode bias ``vcp`` from a PMOS diode fed by a copy of the core's NMOS gate, which is large enough to keep the core mirror 59 mV above its saturation voltage at slow and -40 C. The saturation margins in this section and the next are vds minus vdss of the models on the tile's schematic, from the ``margins`` bench (see Saturation margins below). The thinnest margin of a device that must saturate is that of the cascode over ``mb`` at the slow corner, 8.1 mV at -40 C, 1.4 mV at 27 C and 10.3 mV at 125 C. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, that cascode runs 69 mV inside triode.
 
-The start-up node is pulled up by a PMOS diode in series with a PMOS gated by ``vcn``, and pulled down by a copy of the core's NMOS gate. While the core and its cascode bias are off, the node rises and two injectors pull the core's PMOS gate and ``vcp`` low, which starts the core and both bias branches. The injector on the core's PMOS gate is 11.5 um2, twice the one on ``vcp``, because that gate also drives the two PMOS outputs. The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. Once the core runs, ``vcn`` throttles the pull-up to 0.13 uA at most and the injectors draw 0.015 uA (operating points of the schematic at commit 63f1dff, the most at the fast corner, 125 C and 1.32 V).
+The start-up node is pulled up by a PMOS diode in series with a PMOS gated by ``vcn``, and pulled down by a copy of the core's NMOS gate. While the core and its cascode bias are off, the node rises and two injectors pull the core's PMOS gate and ``vcp`` low, which starts the core and both bias branches. The injector on the core's PMOS gate is 11.5 um2, twice the one on ``vcp``, because that gate also drives the two PMOS outputs. The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. Once the core runs, ``vcn`` throttles the pull-up to 0.126 uA at most and the two injectors draw 0.015 uA together, both the most at the fast corner and 125 C (``margins`` bench).
 
 .. list-table:: Reference figures after extraction
    :header-rows: 1
@@ -251,7 +251,7 @@ The diode branch of ``dist_sink`` takes the wide-swing connection, in which the 
      - 69
      - 1.000
 
-The currents come from the run of commit 63f1dff named at the top. The ``zout`` figures come from ``signoff sim signoff/bias_tile.toml zout --at temp=-40,27,125`` at the same commit, since row zout runs each corner at its own temperature only. ``rout_mohm`` is the output resistance of ``isnk0`` at 0.6 V and 1 kHz, and ``compliance_v`` the drain voltage at which its current has fallen 1% below its value at 0.6 V. ``src_rout_mohm`` and ``src_compliance_v`` are the same for ``isrc0``, from 0.6 V below ``VDD`` upwards, so that ``VDD`` minus ``src_compliance_v`` is the least headroom of the source. The sinks hold their current down to 0.358 V at most (slow, -40 C), and the sources need 0.320 V below ``VDD`` at most (fast, 125 C). The output resistance of a sink is about 12 MOhm, set by the cascode's intrinsic gain of 20 at 0.25 V of drain-source voltage and the mirror device's own 0.51 MOhm (the operating point of the schematic at tt and 27 C that the test below reads, at commit 63f1dff). ``test_output_resistance_agrees_with_the_cascode_formula`` compares the ``.ac`` figure of both outputs with ro_c (1 + (gm_c + gmb_c) ro_m) + ro_m from the operating point of the schematic at tt, which it matches within 0.4%.
+The currents come from the run of commit 63f1dff named at the top. The ``zout`` figures come from ``signoff sim signoff/bias_tile.toml zout --at temp=-40,27,125`` at the same commit, since row zout runs each corner at its own temperature only. ``rout_mohm`` is the output resistance of ``isnk0`` at 0.6 V and 1 kHz, and ``compliance_v`` the drain voltage at which its current has fallen 1% below its value at 0.6 V. ``src_rout_mohm`` and ``src_compliance_v`` are the same for ``isrc0``, from 0.6 V below ``VDD`` upwards, so that ``VDD`` minus ``src_compliance_v`` is the least headroom of the source. The sinks hold their current down to 0.358 V at most (slow, -40 C), and the sources need 0.320 V below ``VDD`` at most (fast, 125 C). The output resistance of a sink is about 12 MOhm, set by the cascode's intrinsic gain (gm + gmb)/gds of 22.8 and the mirror device's own 0.51 MOhm (``margins`` bench at tt and 27 C). ``test_output_resistance_agrees_with_the_cascode_formula`` compares the ``.ac`` figure of both outputs with ro_c (1 + (gm_c + gmb_c) ro_m) + ro_m from the operating point of the schematic at tt, which it matches within 0.4%.
 
 Matching
 ~~~~~~~~
@@ -330,6 +330,65 @@ The sigma over mean of ``isnk0`` over 40 fixed-seed mismatch samples at tt (``mc
      -
 
 I R is 87.7 mV at tt and 27 C and 67.1 mV at slow and -40 C, where the loop gain rises from 13.0 /V to 17.0 /V and the spread with it. There the pair is over its share. A larger pair runs deeper in weak inversion and lowers I R with it, which raises the loop gain and takes back part of what the area gains. ``signoff sim signoff/bias_tile.toml mc --corner slow --at temp=-40 --samples 200`` after extraction at commit dfe3905 gives 1.31%, with samples from 7.307 uA to 7.856 uA, so three sigma (3.9%) stays inside the 7.8% that this corner leaves to 7 uA. The predicted 0.98% and 1.27% and the 0.95% (300 samples at tt) and 1.31% of the ``mc`` bench are two calculations of each figure. A 40-sample sigma scatters by about 11%. In a first run of that command at commit 63f1dff, sample 30 found no operating point within ngspice's default 100 iterations, so the ``mc`` deck allows 500 (``.options itl1=500``), and the figures above come from the run with that deck, in which all 200 samples converged. At that corner the two mismatch rows read 1.79% and 1.06% at three sigma.
+
+Saturation margins
+------------------
+
+The ``margins`` bench prints vds minus vdss of every device of the reference and the distribution tree at the operating point of the tile's schematic, with every output at its nominal load, and the least of them over the devices that must saturate. It leaves out the diodes, whose drain is their own gate, the start-up sense, injectors and pull-up, which are off or pulled to a rail once the core runs, and the diode-side cascode of ``dist_sink``'s wide-swing connection. It reads model parameters by instance path, which the extracted netlist renumbers, so it runs on the schematic from ``signoff/bias_tile_schematic.toml`` and not in ``signoff run``. The table comes from ``signoff sim signoff/bias_tile_schematic.toml margins --schematic --corner C --at temp=-40,27,125`` for C in tt, slow and fast, and ``--corner C`` alone for the crossing corners and for ``slow_hot_low_passives`` (ss, bcs, 125 C, 1.08 V, a corner of that configuration only), at commit 5c0324f.
+
+.. list-table:: Least saturation margin of the devices that must saturate (schematic)
+   :header-rows: 1
+
+   * - corner, temperature
+     - least margin (mV)
+     - device
+   * - tt, -40 C
+     - 72.5
+     - ``dist_source_mirror`` ``isrc0``
+   * - tt, 27 C
+     - 101.6
+     - ``dist_source_mirror`` ``isrc0``
+   * - tt, 125 C
+     - 38.2
+     - ``dist_source_cascode`` ``isrc0``
+   * - slow, -40 C
+     - 8.1
+     - ``core_ncascode`` ``mcore``
+   * - slow, 27 C
+     - 1.4
+     - ``core_ncascode`` ``mcore``
+   * - slow, 125 C
+     - 10.3
+     - ``core_ncascode`` ``mcore``
+   * - fast, -40 C
+     - 117.3
+     - ``dist_source_mirror`` ``isrc0``
+   * - fast, 27 C
+     - 105.8
+     - ``dist_source_cascode`` ``isrc0``
+   * - fast, 125 C
+     - -31.2
+     - ``dist_source_cascode`` ``isrc0``
+   * - fast_hot_low (ff, bcs, 125 C, 1.08 V)
+     - -0.4
+     - ``dist_source_cascode`` ``isrc0``
+   * - slow_low_passives (ss, bcs, 27 C, 1.2 V)
+     - 50.8
+     - ``core_ncascode`` ``mcore``
+   * - fast_high_passives (ff, wcs, 27 C, 1.2 V)
+     - 106.1
+     - ``dist_sink_mirror`` ``diode``
+   * - sf, 27 C
+     - 91.8
+     - ``dist_source_mirror`` ``isrc0``
+   * - fs, 27 C
+     - 111.1
+     - ``dist_source_mirror`` ``isrc0``
+   * - slow_hot_low_passives (ss, bcs, 125 C, 1.08 V)
+     - -68.9
+     - ``core_ncascode`` ``mcore``
+
+The left-out devices keep these readings in the same runs: ``core_pair`` ``ma`` reads -32.0 mV at fast and 125 C, because in weak inversion the model's vdss exceeds its own gate voltage of about 0.15 V, and the diode-side cascode of ``dist_sink`` runs 57 mV to 115 mV inside triode. ``test_margin_agrees_with_the_node_voltages_and_two_id_over_gm`` holds the bench to a second calculation at tt and 27 C: the model's vds equals the difference of the drain and source voltages within 1 mV, and vdss lies within a factor of 1.5 of 2 Id/gm.
 
 Schematic before layout
 -----------------------

@@ -173,13 +173,13 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - Devices out of saturation that the change called saturated: at slow and -40 C the core mirror 12 mV and the NMOS core cascode 5 mV inside triode, at ss, bcs, 125 C and 1.08 V the cascode over the degenerated device 91 mV inside, and the diode-side NMOS cascode up to 131 mV inside at the fast corner and 125 C.
      - minor
      - The core mirror now has 59 mV and the NMOS core cascode 8 mV at slow and -40 C, and the smaller core cascode lowers the degenerated device's drain. At ss, bcs, 125 C and 1.08 V, which is neither a corner nor a crossing of the specification, the core cascode stays 69 mV inside triode, and the diode-side cascode of the wide-swing connection runs up to 164 mV inside triode at the fast corner and 125 C (115 mV in ``dist_sink`` at commit 63f1dff). The cascodes of ``dist_source`` run 31 mV inside triode at the fast corner and 125 C, where ``isrc0`` keeps 69 MOhm of output resistance. The datasheet says so. The line change is 0.74% at most.
-     - Row line at every corner and temperature, and ``zout`` at every corner and temperature outside CI (``doc/datasheet.rst``). The margins come from operating points of the schematic at commits a1ed65f and 63f1dff, read by an ngspice deck that is not committed, and no bench holds them.
+     - Row line at every corner and temperature, and ``zout`` at every corner and temperature outside CI (``doc/datasheet.rst``). The margins come from the ``margins`` bench on the schematic, run from ``signoff/bias_tile_schematic.toml`` outside CI, which at commit 5c0324f gives the core cascode 8.1 mV, 1.4 mV and 10.3 mV at slow and -40 C, 27 C and 125 C, and -68.9 mV at ss, bcs, 125 C and 1.08 V. No row holds them.
      - in part
    * - U3
      - The start-up injectors were not off once the core ran: at ff, wcs, 125 C and 1.32 V they drew 0.2 uA from the core's PMOS gate, and the start-up path 0.53 uA in all, over its 0.5 uA.
      - minor
-     - The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. They draw 0.01 uA at the fast corner and 125 C, and the pull-up 0.13 uA. The start-up at slow and -40 C now takes 1.26 us after the ramp (``signoff run`` at commit a1ed65f), against 0.55 us before (``signoff run`` at commit 6253870).
-     - Rows startup_time, startup_final and startup_held. The leakage comes from operating points of the schematic at commit a1ed65f, read by an ngspice deck that is not committed.
+     - The injectors' sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. They draw 0.015 uA together at the fast corner and 125 C, and the pull-up 0.126 uA (``margins`` bench at commit 5c0324f). The start-up at slow and -40 C now takes 1.26 us after the ramp (``signoff run`` at commit a1ed65f), against 0.55 us before (``signoff run`` at commit 6253870).
+     - Rows startup_time, startup_final and startup_held, and the injector and pull-up currents that the ``margins`` bench prints on the schematic. No row holds the leakage.
      - in part
    * - U4
      - The new routing drops the plan's rule that keeps the clock lines and ``exc`` away from the reference's gate lines and off matched arrays. A 2 MHz phase coupled through 5 fF would put 35 mV to 44 mV on ``vcn`` and ``vcp`` and spikes of 3 uA on ``isnk0``.
