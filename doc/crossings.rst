@@ -91,3 +91,5 @@ Every row that the three benches print was met at all 18 points, so no crossing 
      - 0.984 / 0.949 / 0.897
 
 The lowest reference current of all, 7.547 uA, and the longest start-up, 1.72 us, are at slow_cold and -40 C, the same point as the CI corner slow at -40 C. The highest of the crossings, 11.51 uA at fast_hot_low and 125 C, stays below the 11.57 uA of the CI corner fast at 125 C. The least output resistance of ``isrc0``, 113 MOhm, is at fast_hot_low and 125 C, where its cascode runs in triode as it does at the CI corner fast at 125 C (69 MOhm). The sinks hold their current down to 0.375 V at most, at slow_low_passives and -40 C, and the sources need 0.318 V below ``VDD`` at most, at slow_low_passives and 125 C. The run before the distribution tree, on the reference alone at commit a1ed65f, met every row too, with the same worst points.
+
+The ``margins`` bench ran on the schematic at each crossing corner at its own temperature, at commit 5c0324f, with ``signoff sim signoff/bias_tile_schematic.toml margins --schematic --corner C`` (the least margins are in the datasheet's Saturation margins section). The only crossing at which a device that must saturate has a negative margin is fast_hot_low, where the cascodes of ``isrc0`` and ``isrc1`` read -0.4 mV, less deep than at the CI corner fast at 125 C (-31.2 mV). The thinnest crossing for the core's NMOS cascode is slow_low_passives, at 50.8 mV.
