@@ -1,6 +1,6 @@
 from itertools import combinations
 
-from aalbiasprims.checks.extract import check_files, group_failures
+from aalbiasprims.checks.extract import check_files, group_failures, row_end_failures, rows
 from aalbiasprims.checks.netlist import device_name
 from aalbiasprims.tech import grid
 
@@ -39,20 +39,6 @@ def centroid(fingers):
     return moment_x / area, moment_y / area
 
 
-def rows(fingers):
-    """Fingers in rows of overlapping y ranges, each row left to right, keyed by its y range."""
-    spans = []
-    for finger in sorted(fingers, key=lambda finger: finger.polygon.bbox().bottom):
-        box = finger.polygon.bbox()
-        if spans and box.bottom < spans[-1][1]:
-            spans[-1][1] = max(spans[-1][1], box.top)
-            spans[-1][2].append(finger)
-        else:
-            spans.append([box.bottom, box.top, [finger]])
-    return {(bottom, top): sorted(row, key=lambda finger: finger.polygon.bbox().left)
-            for bottom, top, row in spans}
-
-
 def check_group(extraction, kind, gate, group):
     name = f"cell {extraction.cell}: {kind} group {gate}"
     failures = []
@@ -77,12 +63,8 @@ def check_group(extraction, kind, gate, group):
 def check_cells(extractions):
     failures = group_failures(extractions, check_group)
     for extraction in extractions:
-        for (bottom, top), row in rows(extraction.fingers).items():
-            for end, finger in (("start", row[0]), ("end", row[-1])):
-                if not finger.dummy:
-                    box = finger.polygon.bbox()
-                    failures.append(f"cell {extraction.cell}: row y={bottom}..{top} has no dummy at its {end} "
-                                    f"(gate at x={box.left}..{box.right} of {device_name(finger.device)})")
+        for span, row in rows(extraction.fingers).items():
+            failures += row_end_failures(extraction.cell, span, row)
     return failures
 
 

@@ -227,6 +227,31 @@ def reached_labels(extraction, seed):
     return names
 
 
+def rows(items, box=lambda finger: finger.polygon.bbox()):
+    """Items in rows of overlapping y ranges, each row left to right, keyed by its y range."""
+    spans = []
+    for item in sorted(items, key=lambda item: box(item).bottom):
+        bounds = box(item)
+        if spans and bounds.bottom < spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], bounds.top)
+            spans[-1][2].append(item)
+        else:
+            spans.append([bounds.bottom, bounds.top, [item]])
+    return {(bottom, top): sorted(row, key=lambda item: box(item).left) for bottom, top, row in spans}
+
+
+def row_end_failures(cell, span, row):
+    """A failure for each end of a row of fingers that is not a dummy."""
+    bottom, top = span
+    failures = []
+    for end, finger in (("start", row[0]), ("end", row[-1])):
+        if not finger.dummy:
+            box = finger.polygon.bbox()
+            failures.append(f"cell {cell}: row y={bottom}..{top} has no dummy at its {end} "
+                            f"(gate at x={box.left}..{box.right} of {device_name(finger.device)})")
+    return failures
+
+
 def group_failures(extractions, check_group):
     """Failures of check_group on every matched group, and one where no netlist names a group."""
     failures = []
