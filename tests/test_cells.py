@@ -5,6 +5,7 @@ from aalbiasprims.checks import run
 from aalbiasprims.checks.extract import layout_groups, load
 from aalbiasprims.primitives import ResistorArray
 from aalbiasprims.primitives.device_array import pitches
+from aalbiasprims.tile import TILES
 from aalbiasprims.views import spice_text, write_gds, write_views
 
 
@@ -21,7 +22,7 @@ MATCHED_ARRAYS = [name for name, array in ARRAYS.items() if array.matched_groups
 @pytest.fixture(scope="session")
 def build(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
-    for cell in CELLS.values():
+    for cell in (*CELLS.values(), *TILES.values()):
         write_views(cell, folder)
     return folder
 
@@ -46,6 +47,11 @@ def test_matching_checks_pass_on_every_matched_cell(build, check, name):
 @pytest.mark.parametrize("name", sorted(set(MOS) - set(MATCHED)))
 def test_matching_checks_fail_a_cell_without_a_group(build, check, name):
     assert any("no matched group" in failure for failure in run(check, [gds(build, name)]))
+
+
+@pytest.mark.parametrize("name", [*CELLS, *TILES])
+def test_end_dummies_pass_on_every_cell_and_the_tile(build, name):
+    assert run("end_dummies", [gds(build, name)]) == []
 
 
 def arrays_of(cell):

@@ -1,15 +1,16 @@
-from aalbiasprims.checks import centroids, guard_rings, klayout_lvs, lef_pins, surroundings
+from aalbiasprims.checks import centroids, end_dummies, guard_rings, klayout_lvs, lef_pins, surroundings
 
 CHECKS = {
     "lef_pins": lef_pins.check,
     "centroids": centroids.check,
     "guard_rings": guard_rings.check,
     "surroundings": surroundings.check,
+    "end_dummies": end_dummies.check,
     "klayout_lvs": klayout_lvs.check,
 }
 
 # checks that compare the layout with its SPICE view
-READ_NETLIST = ("centroids", "guard_rings", "surroundings", "klayout_lvs")
+READ_NETLIST = ("centroids", "guard_rings", "surroundings", "end_dummies", "klayout_lvs")
 
 
 def run(name, paths, **options):

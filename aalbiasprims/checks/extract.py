@@ -149,9 +149,12 @@ def load(path, netlist=None):
     return extractions, pair_subckts(extractions, netlist or spice.netlist_path(path), "MOS gates")
 
 
-def pair_subckts(extractions, netlist, drawn_devices, with_resistors=False):
+def pair_subckts(extractions, netlist, drawn_devices, with_resistors=False, every_device=False):
     """Give each extraction the subckt of its cell's name, and return a failure for each cell
-    without one and for each subckt whose matched groups no cell draws."""
+    without one and for each subckt whose matched groups no cell draws.
+
+    With every_device, a subckt fails where no cell draws its MOS or resistor lines, matched or not.
+    """
     subckts = spice.read(netlist)
     failures = []
     for extraction in extractions:
@@ -162,10 +165,17 @@ def pair_subckts(extractions, netlist, drawn_devices, with_resistors=False):
 
     drawn = {extraction.cell for extraction in extractions}
     for name, subckt in subckts.items():
+        if name in drawn:
+            continue
+        if every_device:
+            kinds = sorted({kind for kind, _, _ in subckt.fingers} | {model for _, model, _ in subckt.units})
+            if kinds:
+                failures.append(f"subckt {name} has {', '.join(kinds)} lines and no layout cell {name} draws them")
+            continue
         groups = [f"{kind} {gate}" for kind, gate in sorted(subckt.groups())]
         if with_resistors:
             groups += [f"resistor {model}" for _, model in sorted(subckt.resistor_groups())]
-        if groups and name not in drawn:
+        if groups:
             failures.append(f"subckt {name} has matched groups ({', '.join(groups)}) and no layout cell {name} "
                             "draws them")
     return failures

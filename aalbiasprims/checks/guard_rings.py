@@ -308,11 +308,12 @@ def check_cells(cells):
     return failures
 
 
-def load(path, netlist=None):
+def load(path, netlist=None, every_device=False):
     """Extract every cell of a GDS that draws MOS gates or poly resistors, each with the subckt of its name.
 
     Returns (extraction, resistor units) of each cell and the failures of pairing cells with
-    subckts. The netlist defaults to the cell's SPICE view beside the GDS.
+    subckts. The netlist defaults to the cell's SPICE view beside the GDS. With every_device,
+    every subckt with MOS or resistor lines needs a cell, not only one with a matched group.
     """
     layout = read_gds(path)
     cells = []
@@ -324,7 +325,8 @@ def load(path, netlist=None):
         raise CheckError("no MOS gates or poly resistors in the layout")
 
     netlist = netlist or spice.netlist_path(path)
-    failures = pair_subckts([extraction for extraction, _ in cells], netlist, "devices", with_resistors=True)
+    failures = pair_subckts([extraction for extraction, _ in cells], netlist, "devices", with_resistors=True,
+                            every_device=every_device)
     return cells, failures
 
 
