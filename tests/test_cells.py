@@ -9,7 +9,7 @@ from aalbiasprims.tile import TILES
 from aalbiasprims.views import spice_text, write_gds, write_views
 
 
-# the centroid and surroundings checks judge matched MOS groups, and fail a cell that has none
+# the centroid and surroundings checks judge matched MOS groups, and note a cell that has none
 MOS = [name for name, cell in CELLS.items() if not isinstance(cell, ResistorArray)]
 MATCHED = [name for name in MOS if CELLS[name].matched_groups]
 
@@ -44,9 +44,11 @@ def test_matching_checks_pass_on_every_matched_cell(build, check, name):
 
 
 @pytest.mark.parametrize("check", ["centroids", "surroundings"])
-@pytest.mark.parametrize("name", sorted(set(MOS) - set(MATCHED)))
-def test_matching_checks_fail_a_cell_without_a_group(build, check, name):
-    assert any("no matched group" in failure for failure in run(check, [gds(build, name)]))
+@pytest.mark.parametrize("name", sorted(set(CELLS) - set(MATCHED)))
+def test_matching_checks_note_a_cell_without_a_group(build, check, name):
+    notes = []
+    assert run(check, [gds(build, name)], notes=notes) == []
+    assert len(notes) == 1 and str(build / "spice" / f"{name}.spice") in notes[0]
 
 
 @pytest.mark.parametrize("name", [*CELLS, *TILES])

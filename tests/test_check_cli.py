@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 from cases import mos, spice_path
+from cases.mos import UNIT_A, VSS_DUMMY
 
 from aalbiasprims.checks import run
 
@@ -26,6 +27,20 @@ def test_netlist_option(tmp_path, check):
     assert command(check, gds).returncode == 1
     result = command(check, gds, "--netlist", netlist)
     assert result.returncode == 0 and result.stdout == f"{check}: pass\n"
+
+
+@pytest.mark.parametrize("check", ["centroids", "surroundings"])
+def test_note_comes_before_pass(tmp_path, check):
+    gds = mos.surround(tmp_path, [[VSS_DUMMY, *UNIT_A, VSS_DUMMY]])
+    result = command(check, gds)
+    assert result.returncode == 0
+    assert result.stdout == (f"{check}: note {gds}: {spice_path(gds)} names no matched MOS group of the layout's "
+                             f"cells\n{check}: pass\n")
+
+
+def test_cell_with_a_group_prints_pass_alone(tmp_path):
+    result = command("centroids", mos.pair(tmp_path))
+    assert result.returncode == 0 and result.stdout == "centroids: pass\n"
 
 
 def test_options_of_other_checks_are_refused(tmp_path):

@@ -22,7 +22,10 @@ def main(argv=None):
     options = {key: value for key, value in (("netlist", arguments.netlist), ("run_dir", arguments.run_dir),
                                                ("timeout", arguments.timeout)) if value is not None}
 
-    failures = run(arguments.name, arguments.paths, **options)
+    notes = []
+    failures = run(arguments.name, arguments.paths, notes=notes, **options)
+    for note in notes:
+        print(f"{arguments.name}: note {note}")
     for failure in failures:
         print(f"{arguments.name}: FAIL {failure}")
     if not failures:

@@ -68,5 +68,5 @@ def check_cells(extractions):
     return failures
 
 
-def check(paths, netlist=None):
-    return check_files(paths, check_cells, netlist)
+def check(paths, netlist=None, notes=None):
+    return check_files(paths, check_cells, netlist, notes=notes)

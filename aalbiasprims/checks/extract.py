@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from aalbiasprims.checks import netlist as spice
-from aalbiasprims.checks.layout import CheckError, layer, read_gds, region
+from aalbiasprims.checks.layout import CheckError, layer, read_gds, region, top_cell
 from aalbiasprims.checks.netlist import device_name
 from aalbiasprims.tech import METALS
 
@@ -30,6 +30,13 @@ class Finger:
         return (self.kind, self.gate, tuple(sorted((self.source, self.drain))))
 
 
+@dataclass(frozen=True)
+class Note:
+    """A remark that a check returns among its failures, which check_files passes on as a note."""
+
+    text: str
+
+
 @dataclass
 class Extraction:
     cell: str
@@ -39,6 +46,7 @@ class Extraction:
     conductors: dict
     labels: dict
     subckt: spice.Subckt = None
+    netlist: str = None
 
     @property
     def cont(self):
@@ -139,14 +147,28 @@ def load(path, netlist=None):
     """Extract every cell of a GDS that draws MOS gates, each with the subckt of its name.
 
     Returns the extractions and the failures of pairing cells with subckts. The netlist
-    defaults to the cell's SPICE view beside the GDS.
+    defaults to the cell's SPICE view beside the GDS. A layout without gates gives no
+    extraction and passes only where its netlist lists no MOS device for its top cell.
     """
     layout = read_gds(path)
+    netlist = netlist or spice.netlist_path(path)
     extractions = [extract(layout, cell) for cell in layout.each_cell() if draws_gates(layout, cell)]
-    if not extractions:
-        raise CheckError("no MOS gates in the layout")
+    if extractions:
+        return extractions, pair_subckts(extractions, netlist, "MOS gates")
 
-    return extractions, pair_subckts(extractions, netlist or spice.netlist_path(path), "MOS gates")
+    try:
+        subckts = spice.read(netlist)
+    except CheckError as error:
+        raise CheckError(f"no MOS gates in the layout, and {error}") from None
+    failures = pair_subckts([], netlist, "MOS gates")
+    name = top_cell(layout).name
+    if name not in subckts:
+        failures.append(f"cell {name} draws no MOS gates and {netlist} has no subckt {name}")
+    elif subckts[name].fingers:
+        failures.append(f"no MOS gates in the layout, and {netlist} lists MOS devices in subckt {name}")
+    elif not failures:
+        failures.append(Note(f"{netlist} lists no MOS device of cell {name}, which draws no MOS gates"))
+    return [], failures
 
 
 def pair_subckts(extractions, netlist, drawn_devices, with_resistors=False, every_device=False):
@@ -159,6 +181,7 @@ def pair_subckts(extractions, netlist, drawn_devices, with_resistors=False, ever
     failures = []
     for extraction in extractions:
         extraction.subckt = subckts.get(extraction.cell)
+        extraction.netlist = str(netlist)
         if extraction.subckt is None:
             failures.append(f"cell {extraction.cell} draws {drawn_devices} and {netlist} has no subckt "
                             f"{extraction.cell}")
@@ -263,7 +286,7 @@ def row_end_failures(cell, span, row):
 
 
 def group_failures(extractions, check_group):
-    """Failures of check_group on every matched group, and one where no netlist names a group."""
+    """Failures of check_group on every matched group, and a note where no netlist names a group."""
     failures = []
     judged = 0
     for extraction in extractions:
@@ -272,13 +295,18 @@ def group_failures(extractions, check_group):
         judged += len(groups) + len(missing)
         for (kind, gate), group in groups.items():
             failures += check_group(extraction, kind, gate, group)
-    if not judged:
-        failures.append("no matched group in the netlist of any cell that draws MOS gates")
+    # a layout without gates gives no extraction, and load has noted it
+    if extractions and not judged:
+        failures.append(Note(f"{extractions[0].netlist} names no matched MOS group of the layout's cells"))
     return failures
 
 
-def check_files(paths, check_cells, netlist=None, loader=None):
-    """Run a check on every GDS, with the netlist beside it or the one given for a single GDS."""
+def check_files(paths, check_cells, netlist=None, loader=None, notes=None):
+    """Run a check on every GDS, with the netlist beside it or the one given for a single GDS.
+
+    A Note among the messages of a GDS goes to notes, when a list is given, and never counts
+    as a failure.
+    """
     paths = [str(path) for path in paths]
     if not paths:
         return ["no GDS file given"]
@@ -291,5 +319,9 @@ def check_files(paths, check_cells, netlist=None, loader=None):
             found += check_cells(extractions)
         except CheckError as error:
             found = [str(error)]
-        failures += [f"{path}: {message}" for message in found]
+        for message in found:
+            if not isinstance(message, Note):
+                failures.append(f"{path}: {message}")
+            elif notes is not None:
+                notes.append(f"{path}: {message.text}")
     return failures

@@ -128,5 +128,5 @@ def check_group(extraction, kind, gate, group):
     return failures
 
 
-def check(paths, netlist=None):
-    return check_files(paths, lambda extractions: group_failures(extractions, check_group), netlist)
+def check(paths, netlist=None, notes=None):
+    return check_files(paths, lambda extractions: group_failures(extractions, check_group), netlist, notes=notes)
