@@ -78,9 +78,10 @@ Run as `python -m aalbiasprims.checks NAME GDS... [--netlist FILE]`, and on ever
 | `lef_pins` | every LEF pin equals a GDS label in name, layer and box, and the reverse, and the cell has pins |
 | `centroids` | the gate centroids of the devices of each MOS group lie less than 2.5 nm (half the 5 nm grid) apart in x and in y, each device has the netlist's finger count, and every row starts and ends with a dummy |
 | `surroundings` | each device of a MOS group has the same SA and SB pairs per unit as the others, and every finger of a group has a gate on both sides at one common spacing |
+| `end_dummies` | every row and every diffusion island of a MOS array, and every row of a resistor array, starts and ends with a dummy whose space to its neighbour is the row's most common gate or body space, and the layout holds as many dummy fingers per diffusion net and dummy units per model as the netlist |
 | `guard_rings` | each group lies alone in the hole of exactly one closed tap ring of its kind, contacted under Metal1 along all four sides with no gap over 1 um between contacts, and tied by metal to a label of the group's bulk net, and no active device lies outside a ring |
 | `klayout_lvs` | the kit's KLayout LVS matches the cell against its netlist |
 
-`centroids` and `surroundings` fail a cell that has no matched MOS group, so pytest runs them on the matched cells only. Devices of no matched group (`bias_n`, `bias_p`, `core_ncascode`) must lie in a ring's hole, and that ring is held to the same sides and tie as a group's. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
+`centroids` and `surroundings` pass a cell whose netlist holds no matched MOS group (`bias_n`, `bias_p`, `core_ncascode` and the resistor arrays) with one note that names the netlist, printed as `NAME: note TEXT` before `NAME: pass`, so pytest runs them on every cell. `end_dummies` is also run on `bias_tile`. Devices of no matched group (`bias_n`, `bias_p`, `core_ncascode`) must lie in a ring's hole, and that ring is held to the same sides and tie as a group's. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
 
 `signoff` runs LVS with Magic and Netgen. The kit's KLayout LVS, which the requirements name, is run by `klayout_lvs` as a stand-in, and that gap stays open as a `tool:` row in `signoff/pending`. Netgen merges the series units of a resistor array and compares no resistor sizes, so a wrong unit count passes `signoff`'s lvs and is caught by `klayout_lvs`, which compares the merged length.
