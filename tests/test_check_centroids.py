@@ -66,9 +66,11 @@ def test_parallel_lines_add_up(tmp_path):
     assert run("centroids", [gds]) == []
 
 
-def test_cell_without_matched_group_fails(tmp_path):
-    failures = run("centroids", [mos.loose(tmp_path)])
-    assert any("no matched group" in failure for failure in failures)
+def test_cell_without_matched_group_is_noted_and_judged_by_its_row_ends(tmp_path):
+    notes = []
+    failures = run("centroids", [mos.loose(tmp_path)], notes=notes)
+    assert len(notes) == 1 and "names no matched MOS group" in notes[0]
+    assert len(failures) == 2 and all("no dummy at its" in failure for failure in failures)
 
 
 def test_unreadable_layouts_fail(tmp_path):

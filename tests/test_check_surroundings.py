@@ -54,9 +54,10 @@ def test_group_without_gate_labels_fails(tmp_path):
     assert len(failures) == 1 and "group g: no fingers of" in failures[0]
 
 
-def test_cell_without_matched_group_fails(tmp_path):
-    failures = run("surroundings", [mos.loose(tmp_path)])
-    assert len(failures) == 1 and "no matched group" in failures[0]
+def test_cell_without_matched_group_passes_with_a_note(tmp_path):
+    notes = []
+    assert run("surroundings", [mos.loose(tmp_path)], notes=notes) == []
+    assert len(notes) == 1 and "names no matched MOS group" in notes[0]
 
 
 def test_unreadable_layouts_fail(tmp_path):
