@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, whose figures are quoted here as that reading gave them (T1 from ``signoff extract`` of one rsil unit and two ``.op`` runs), R1 to R3 from a review of the landed foundation, and U1 to U7 from a fourth reading by one fresh reviewer of the changes that the reference brought to the plan (the reference as designed, and the tile's floorplan and routing). That reviewer had the requirements, the plan, the changes and the schematic of the tile as it stood at commit 4649b11, ran ngspice on it (135 operating points, and mismatch runs of 150 to 500 samples), and worked the routing from its written rules. Figures in the failing-case column are the readings' own. Figures in the test-or-run column come from ``signoff run signoff/bias_tile.toml`` at commit 63f1dff, the reference with the distribution tree, unless they name another run.
+The plan of the library and the tile was reviewed before design work by reviewers who had only the customer requirements and the plan. Each finding below is a failing case that the plan was fixed for. The last column says whether the test or run that covers it exists in the project yet. Cases S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Cases T1 to T6 come from a third reading of the changed plan, whose figures are quoted here as that reading gave them (T1 from ``signoff extract`` of one rsil unit and two ``.op`` runs), R1 to R3 from a review of the landed foundation, and U1 to U7 from a fourth reading by one fresh reviewer of the changes that the reference brought to the plan (the reference as designed, and the tile's floorplan and routing). W1 to W3 come from a review of the landed reference and distribution tree, and V1 to V4 are the fourth reading of the plan in the shared Design review of the architecture (section Fourth reading), after the driver got a bias branch of its own and the verification a temperature sweep and a loop bench. That reviewer had the requirements, the plan, the changes and the schematic of the tile as it stood at commit 4649b11, ran ngspice on it (135 operating points, and mismatch runs of 150 to 500 samples), and worked the routing from its written rules. Figures in the failing-case column are the readings' own. Figures in the test-or-run column come from ``signoff run signoff/bias_tile.toml`` at commit 63f1dff, the reference with the distribution tree, unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,45 @@ The plan of the library and the tile was reviewed before design work by reviewer
      - With the distribution tree the tiers were reordered, and the tile measures 16,624 um2. The driver and the load are still to come, so the 20,000 um2 stretch row stays at risk, and a second channel or rotated cells remain the next step. Both stretch rows print their figures.
      - ``bias_tile.area_um2`` (16,624 um2) and ``dc.itotal_ua`` (31.6 uA at most, with the distribution tree and its loads).
      - in part
+   * - W1
+     - The specification asks for end dummies on every array, and ``centroids`` judged the row ends of matched MOS groups only, so the row-pattern arrays (``core_ncascode``, ``bias_n``, ``bias_p``) and the resistor arrays (``core_rppd``, ``core_rsil``) had no own check of their end dummies.
+     - serious
+     - The ``end_dummies`` check judges both ends of every row and every diffusion island of every MOS array and every row of every resistor array, against the dummy counts of the netlist, and each end dummy's space to its neighbour against the row's usual space. ``centroids`` and ``surroundings`` pass a cell whose netlist holds no matched MOS group with one note that names the netlist.
+     - ``end_dummies`` on every cell and on ``bias_tile`` in ``tests/test_cells.py``, ``test_row_without_its_end_dummy_fails`` (``bias_n`` and ``core_ncascode``), ``test_resistor_row_without_its_end_dummy_fails``, ``test_dummy_one_grid_step_off_fails``, ``test_resistor_dummy_one_grid_step_off_fails``, the count and missing-input cases of ``tests/test_check_end_dummies.py``, and ``tests/test_check_no_group.py``.
+     - yes
+   * - W2
+     - The datasheet's saturation margins, the start-up injector and pull-up currents, the sink mirror's 0.51 MOhm, a two-device mismatch figure, a trial pair and the trial placements of the tile came from decks and scripts that were not in the project, so nobody could run them again.
+     - minor
+     - The ``margins`` bench prints vds minus vdss of every device of the reference and the distribution tree, the start-up currents and the sink's ro and cascode gain on the schematic, from ``signoff/bias_tile_schematic.toml``, outside ``signoff run``. The datasheet names it. The figures of the two-device deck, the trial pair, the trial placements and an earlier placement's start-up trace were dropped.
+     - ``test_committed_deck_is_the_generated_one``, ``test_margin_agrees_with_the_node_voltages_and_two_id_over_gm`` (a second calculation at tt and 27 C), the post-script cases of ``tests/test_margins.py``, and the runs at the three corners, each at -40 C, 27 C and 125 C, and at the crossing corners at commit 5c0324f (``doc/datasheet.rst``, ``doc/crossings.rst``).
+     - yes
+   * - W3
+     - In a random draw of six planted layout faults, scored and not a gate, the ring's tie to its rail trunk drawn with one Via2 cut in every ``DeviceArray`` passed ``signoff run`` and every own check. The only test that noticed read the Python drawing, so the same fault made in the GDS passed it too.
+     - minor
+     - The ``trunk_ties`` check counts the Via1, Via2 and Via3 cuts of every tie to a labelled Metal3 trunk in the flattened GDS and fails a tie of fewer than two, with the ports that it expects from the netlist.
+     - ``trunk_ties`` on every cell and on ``bias_tile`` in ``tests/test_cells.py``, ``test_ring_tie_with_one_cut_fails`` (one Via1 or Via2 cut deleted from the GDS of every array), ``test_strap_with_one_cut_fails``, ``test_track_tie_in_the_tile_with_one_cut_fails``, and the one- and two-cut cases of ``tests/test_check_trunk_ties.py``.
+     - yes
+   * - V1
+     - Tian's and Middlebrook's methods need a voltage source in series at the break point, and a bench can't split one node of the flat extracted netlist, so a ``loop`` bench could only run on an edited copy of the netlist that is signed off.
+     - serious
+     - The return ratio runs on the schematic at the three corners and the slow and fast crossings, and on the extracted tile a small current step into ``gp`` at constant ``VDD`` shows that the current settles without ringing (row loop_overshoot, printed).
+     - ``loop`` on the schematic, compared at tt with a hand calculation from the operating point's gm and R, and the step run after extraction. Not written yet.
+     - no
+   * - V2
+     - The plan's area table still summed to 17,900 um2, while the reference and the distribution tree as measured (16,624 um2) take the tile to about 27,400 um2, over the 20,000 um2 stretch row.
+     - minor
+     - The plan shows both sums. The finished tile's floorplan packs the cells in tiers that abut their neighbours' rings, aiming at about 9,200 um2 for the reference and the distribution tree, and what still misses stays printed with its best figure.
+     - ``bias_tile.area_um2`` in every ``signoff run`` (16,624 um2 at commit 63f1dff). The packed floorplan waits for the driver and the load.
+     - yes
+   * - V3
+     - A cascoded NMOS copy that sinks the driver's PMOS cascode bias diode ``vcd`` needs two stacked saturation voltages, about 0.30 V, while ``vcd`` sits at 0.14 V to 0.32 V at the slow corner and -40 C, so its cascode falls into triode and ``vcd`` rises into the unit sources' margin.
+     - minor
+     - ``vcd`` is sunk by a plain NMOS copy without a cascode, and the cascoded copy feeds ``gd`` only.
+     - The ``headroom`` bench and vds against vdss on the schematic at the crossing corners, both with the driver.
+     - no
+   * - V4
+     - The -60 dBc ripple aim is 10 nA on ``isnk0`` and 5 nA on ``isrc0``, and a 0 to 1.2 V clock couples about 9.6 nA per fF of its fundamental, so 5 um to 10 um of clock track beside an output's track spends it, while the routing rule kept clocks away only from the reference's gate lines.
+     - minor
+     - Clock and ``exc`` tracks keep out of the outputs' channels and trunks, with a ``VSS`` track between them where they must share a channel, and the router names a track that breaks this.
+     - ``fft.ripple_dbc`` after extraction and a router test with a clock track placed beside an output, both with the driver.
+     - no
