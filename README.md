@@ -84,7 +84,7 @@ Run as `python -m aalbiasprims.checks NAME GDS... [--netlist FILE]`, and on ever
 | `end_dummies` | every row and every diffusion island of a MOS array, and every row of a resistor array, starts and ends with a dummy whose space to its neighbour is the row's most common gate or body space, and the layout holds as many dummy fingers per diffusion net and dummy units per model as the netlist |
 | `guard_rings` | each group lies alone in the hole of exactly one closed tap ring of its kind, contacted under Metal1 along all four sides with no gap over 1 um between contacts, and tied by metal to a label of the group's bulk net, and no active device lies outside a ring |
 | `klayout_lvs` | the kit's KLayout LVS matches the cell against its netlist |
-| `trunk_ties` | in the flattened layout, every trunk (a Metal3 polygon under a Metal3 label) has a tie, and each tie has two cuts or more in every via layer, the Via2 and Via3 cuts inside a trunk being grouped by the Metal2 or Metal4 polygon that they meet and the Via1 cuts of a tied Metal2 polygon by the Metal1 below, and the cuts on one polygon further into clusters no further apart than the via spacing rule, while every port of a subckt is labelled in the cell of its name |
+| `trunk_ties` | every tie of a bus, track, ring or strap to a labelled Metal3 trunk has two cuts or more in each via layer, counted in the flattened layout with the cuts of one tie being those on one metal polygon that lie no further apart than the via spacing rule, every trunk has a tie, and every port of a subckt is labelled in the cell of its name |
 
 `centroids` and `surroundings` pass a cell whose netlist holds no matched MOS group (`bias_n`, `bias_p`, `core_ncascode` and the resistor arrays) with one note that names the netlist, printed as `NAME: note TEXT` before `NAME: pass`, so pytest runs them on every cell. `end_dummies` and `trunk_ties` also run on `bias_tile`. Devices of no matched group (`bias_n`, `bias_p`, `core_ncascode`) must lie in a ring's hole, and that ring is held to the same sides and tie as a group's. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
 
