@@ -6,7 +6,7 @@ from aalbiasprims.checks.extract import layout_groups, load
 from aalbiasprims.primitives import ResistorArray
 from aalbiasprims.primitives.device_array import pitches
 from aalbiasprims.tile import TILES
-from aalbiasprims.views import spice_text, write_gds, write_views
+from aalbiasprims.views import spice_text, write_gds
 
 
 # the centroid and surroundings checks judge matched MOS groups, and note a cell that has none
@@ -17,14 +17,6 @@ MATCHED = [name for name in MOS if CELLS[name].matched_groups]
 ARRAYS = {array.name: array for name in MOS
           for array in getattr(CELLS[name], "arrays", (getattr(CELLS[name], "array", CELLS[name]),))}
 MATCHED_ARRAYS = [name for name, array in ARRAYS.items() if array.matched_groups]
-
-
-@pytest.fixture(scope="session")
-def build(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    for cell in (*CELLS.values(), *TILES.values()):
-        write_views(cell, folder)
-    return folder
 
 
 def gds(build, name):

@@ -9,8 +9,7 @@ from aalbiasprims.cells import CELLS
 from aalbiasprims.checks import run
 from aalbiasprims.checks.netlist import parse
 from aalbiasprims.primitives import CascodeMirror, ResistorArray
-from aalbiasprims.tile import TILES, bias_tile
-from aalbiasprims.views import write_views
+from aalbiasprims.tile import bias_tile
 
 # the ring's tie to the rail trunk of every array, by GDS, array cell and rail; a cascode
 # mirror's arrays are subcells of its GDS, and a resistor array ties its ring at both ends
@@ -27,14 +26,6 @@ STRAPS = [(name, net) for name, cell in CELLS.items() if isinstance(cell, Cascod
 # the first and last port of every cell in the tile, each tied to its track by the tile
 TRACK_TIES = sorted({(instance.cell.name, port) for instance in bias_tile.instances
                      for port in (instance.cell.ports[0], instance.cell.ports[-1])})
-
-
-@pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    for cell in (*CELLS.values(), *TILES.values()):
-        write_views(cell, folder)
-    return folder
 
 
 def one_cut(failures, text):
