@@ -393,4 +393,4 @@ The left-out devices keep these readings in the same runs: ``core_pair`` ``ma`` 
 Schematic before layout
 -----------------------
 
-Each bench ran first on the schematic at the slow corner, -40 C and 1.08 V, with ``signoff sim signoff/bias_tile.toml dc line startup psrr zout --schematic --corner slow --at temp=-40`` at commit 63f1dff: ``iref_ua`` 7.886, ``iref_change_pct`` 0.74, the drain of ``mb`` at 0.397 V and 0.407 V, ``t90_us`` 0.975, ``held_iref_ua`` 7.886, ``itotal_ua`` 20.93, ``psrr_db`` 27.6, ``rout_mohm`` 13.8 and ``src_rout_mohm`` 193. Against operating points of the schematic at the same commit, extraction lowers the current by 4.3% at slow and -40 C, 3.2% at tt and 27 C and 1.9% at fast and 125 C, most of it through the 15 Ohm that Magic's contact cut adds at each end of every rsil unit, which makes one unit 2.2% higher at 27 C and 3.6% higher at -40 C than on the schematic. Extraction also takes the start-up from 0.975 us to 1.72 us, through the wiring capacitance of the core's PMOS gate and of ``vcn``.
+Each bench ran first on the schematic at the slow corner, -40 C and 1.08 V, with ``signoff sim signoff/bias_tile.toml dc line startup psrr zout --schematic --corner slow --at temp=-40`` at commit 63f1dff: ``iref_ua`` 7.886, ``iref_change_pct`` 0.74, the drain of ``mb`` at 0.397 V and 0.407 V, ``t90_us`` 0.975, ``held_iref_ua`` 7.886, ``itotal_ua`` 20.93, ``psrr_db`` 27.6, ``rout_mohm`` 13.8 and ``src_rout_mohm`` 193. Against ``dc`` on the schematic (``signoff sim signoff/bias_tile.toml dc --schematic --at temp=-40,27,125`` at commit b76c9e4, whose cells are those of commit 63f1dff: 7.886 uA, 9.480 uA and 11.80 uA), extraction lowers the current by 4.3% at slow and -40 C, 3.2% at tt and 27 C and 1.9% at fast and 125 C, most of it through the 15 Ohm that Magic's contact cut adds at each end of every rsil unit, which makes one unit 2.2% higher at 27 C and 3.6% higher at -40 C than on the schematic (``python -m aalbiasprims.design.resistor_ratio 19000 --rppd 0.5 1``). Extraction also takes the start-up from 0.975 us to 1.72 us, through the wiring capacitance of the core's PMOS gate and of ``vcn``.
