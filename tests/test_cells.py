@@ -29,9 +29,10 @@ def test_own_checks_pass_on_every_cell(build, check, name):
     assert run(check, [gds(build, name)]) == []
 
 
+@pytest.mark.parametrize("check", ["end_dummies", "trunk_ties"])
 @pytest.mark.parametrize("name", [*CELLS, *TILES])
-def test_trunk_ties_pass_on_every_cell_and_the_tile(build, name):
-    assert run("trunk_ties", [gds(build, name)]) == []
+def test_layout_checks_pass_on_every_cell_and_the_tile(build, check, name):
+    assert run(check, [gds(build, name)]) == []
 
 
 @pytest.mark.parametrize("check", ["centroids", "surroundings"])
@@ -46,11 +47,6 @@ def test_matching_checks_note_a_cell_without_a_group(build, check, name):
     notes = []
     assert run(check, [gds(build, name)], notes=notes) == []
     assert len(notes) == 1 and str(build / "spice" / f"{name}.spice") in notes[0]
-
-
-@pytest.mark.parametrize("name", [*CELLS, *TILES])
-def test_end_dummies_pass_on_every_cell_and_the_tile(build, name):
-    assert run("end_dummies", [gds(build, name)]) == []
 
 
 def arrays_of(cell):
