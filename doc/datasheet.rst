@@ -57,7 +57,7 @@ Ports
      - output
      - excitation current, a cell's current while its phase is high
 
-The pins are on Metal4 at the ends of the routing channel, the supplies and the outputs at the left end and the clocks and ``exc`` at the right end. ``VDD`` and ``VSS`` are 2 um wide. The tile measures 266.8 um by 139.9 um (37,322 um2, ``make views`` at commit 0d7723e), and it measured 251.3 um by 145.5 um (36,557 um2) before the start-up was redesigned, when the sense cell sat in a tier of its own. The reference and the distribution tree took 120.3 um by 138.2 um (16,624 um2) before the driver joined.
+The pins are on Metal4 at the ends of the routing channel, the supplies and the outputs at the left end and the clocks and ``exc`` at the right end. ``VDD`` and ``VSS`` are 2 um wide. The tile measures 266.8 um by 139.9 um (37,322 um2, ``make views`` at commit 0d7723e), which misses the stretch row area (at most 20,000 um2) before the load has joined. It measured 251.3 um by 145.5 um (36,557 um2) before the start-up was redesigned, when the sense cell sat in a tier of its own. The reference and the distribution tree took 120.3 um by 138.2 um (16,624 um2) before the driver joined.
 
 Reference
 ---------
@@ -86,7 +86,7 @@ A PMOS copy of the core current and its cascode feed the moderate-inversion diod
 
 The start-up node ``su`` is pulled up by a PMOS diode (``mpull``, two units of 0.74 um by 10 um) in series with a PMOS switch (``mgate``, one unit) whose gate is ``go``, the gate of the distribution diode, and it is pulled down by ``msense``, a copy of the core's NMOS gate one sixth the width over length of ``ma``. While the core is off, ``go`` sits near 0 V and the switch conducts, so ``su`` rises and two injectors pull the core's PMOS gate and ``vcp`` low, which starts the core and both bias branches. The sense pulls ``su`` below the injectors' threshold only when the core's NMOS gate is close to its final voltage, so the injection lasts until the core carries most of its current, and the switch turns off as the tree's diode comes up. The injector on the core's PMOS gate is two units of 1.2 um by 1.2 um, twice the one on ``vcp``, and their sources sit on the top of the core resistor, so a running core holds them 70 mV to 120 mV below their sources. Once the core runs, the pull-up draws 0.389 uA at most and the two injectors 0.014 uA together, both at the fast corner and 125 C, and 0.002 uA and less at slow and -40 C (``signoff sim signoff/bias_tile_schematic.toml margins --schematic --at temp=-40,27,125`` at commit ad1aead). The PMOS copy that feeds ``bias_n`` and the two diodes of ``bias_n`` are twice the width they had before the start-up was redesigned, at the same ratio, so ``vcn`` keeps its voltage and charges twice as fast. The redesign and its reasons are in Start-up below.
 
-.. list-table:: Reference figures after extraction
+.. list-table:: Reference figures after extraction, before the driver joined (commit 63f1dff)
    :header-rows: 1
 
    * - corner, temperature
@@ -95,7 +95,7 @@ The start-up node ``su`` is pulled up by a PMOS diode (``mpull``, two units of 0
      - drain of ``mb`` at 1.08 V / 1.32 V (V)
      - ``startup.t90_us`` (at most 2)
      - ``startup.iref_ua`` / ``held_iref_ua`` (7 to 13)
-     - ``dc.itotal_ua``
+     - ``dc.itotal_ua``, reference and tree alone (uA)
    * - tt, -40 C
      - 8.81
      - 0.62
@@ -160,11 +160,11 @@ The start-up node ``su`` is pulled up by a PMOS diode (``mpull``, two units of 0
      - 11.57 / 11.57
      - 31.60
 
-The least margin to a limit is at slow and -40 C, where ``isnk0`` is 7.547 uA, 7.8% above 7 uA, and the start-up took 1.72 us after the ramp in this run, before it was redesigned (Start-up below). At the top, fast and 125 C gives 11.57 uA, 11% under 13 uA. ``itotal_ua`` is the supply current of the reference and the distribution tree with every output at its nominal load, the sources' 2 x 4.56 uA at tt included, far under the 60 uA stretch row. ``startup`` ramps ``VDD`` from 0 V in 1 us and runs 12 us, and its second run starts at constant ``VDD`` with every core and cascode-bias node off. The crossing corners are in ``doc/crossings.rst``.
+The least margin to a limit is at slow and -40 C, where ``isnk0`` is 7.547 uA, 7.8% above 7 uA, and the start-up took 1.72 us after the ramp in this run, before it was redesigned (Start-up below). At the top, fast and 125 C gives 11.57 uA, 11% under 13 uA. ``itotal_ua`` in this table is the supply current of the reference and the distribution tree alone, before the driver joined, with every output at its nominal load and the sources' 2 x 4.56 uA at tt included. The supply current of the whole tile is given in Supply current and start-up below. ``startup`` ramps ``VDD`` from 0 V in 1 us and runs 12 us, and its second run starts at constant ``VDD`` with every core and cascode-bias node off. The crossing corners are in ``doc/crossings.rst``.
 
 With the distribution tree the start-up at slow and -40 C takes 1.72 us after the ramp, against 1.26 us for the reference alone (``signoff run`` at commit a1ed65f). The tree adds the 192 um2 of the PMOS output mirror to the core's PMOS gate, which the injector must pull down, and the gates of the eight NMOS cascodes to ``vcn``.
 
-Supply rejection (``psrr.psrr_db``, the relative supply change over the relative change of ``isnk0``) is 31.0 dB at tt and 27 C, 29.5 dB at slow and 125 C and 32.0 dB at fast and -40 C at 1 kHz, and 12.0 dB, 12.8 dB and 11.8 dB at 1 MHz. At tt and 27 C the ``line`` change of 0.566% over 0.24 V, read the same way, gives 31.0 dB, a second calculation of the same slope.
+Supply rejection (``psrr.psrr_db``, the relative supply change over the relative change of ``isnk0``) is 31.0 dB at tt and 27 C, 29.5 dB at slow and 125 C and 32.0 dB at fast and -40 C at 1 kHz, and 9.9 dB, 11.6 dB and 8.9 dB (``psrr.psrr_1mhz_db``) at 1 MHz (``signoff sim signoff/bias_tile.toml psrr`` at commit ddb74f2, whose cells are those of commit 0d7723e). At tt and 27 C the ``line`` change of 0.567% over 0.24 V (``signoff sim signoff/bias_tile.toml line --corner tt`` at the same commit), read the same way, gives 31.0 dB, a second calculation of the same slope.
 
 Start-up
 ~~~~~~~~
@@ -659,7 +659,7 @@ The schematic figures are from ``signoff sim signoff/bias_tile_schematic.toml ma
 Supply current and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The dc benches hold every clock still with each cell steered to ``exc``, which is grounded, so ``dc.itotal_ua`` holds the driver's static current but not the clock buffers' switching current, which grows with the clock frequency. The tile draws 51.5 uA at tt and 27 C, 42.0 uA to 46.4 uA at slow and 58.8 uA to 66.3 uA at fast, where the stretch row itotal (at most 60 uA) is missed at 27 C and 125 C. The driver and its bias branch take about 27 uA of it at tt, against 17 uA and 3 uA in the plan's budget, because each unit of weight carries 1.2 uA rather than 1 uA and the two copies of the bias branch carry 7.5 uA. The copies of ``drv_nbias`` load ``go`` and ``vcn``, which the start-up must charge: at the slow corner and -40 C, ``startup.t90_us`` went from 1.720 us before the driver joined (commit 63f1dff) to 1.849 us with it (the run above), against the limit of 2 us. The redesigned start-up takes 0.353 us there, and its doubled feed of ``bias_n`` and its pull-up add about 0.5 uA, so that the tile draws 42.4 uA at slow and -40 C and 67.3 uA at fast and 125 C (``signoff sim signoff/bias_tile.toml dc --at temp=-40,27,125`` at commit 0d7723e).
+The dc benches hold every clock still with each cell steered to ``exc``, which is grounded, so ``dc.itotal_ua`` holds the driver's static current but not the clock buffers' switching current, which grows with the clock frequency. The tile draws 52.1 uA at tt and 27 C, 42.4 uA to 46.9 uA at slow and 59.6 uA to 67.3 uA at fast, where the stretch row itotal (at most 60 uA) is missed at 27 C and 125 C (``signoff sim signoff/bias_tile.toml dc --at temp=-40,27,125`` at commit ddb74f2, whose cells are those of commit 0d7723e). The driver and its bias branch take about 27 uA of it at tt, against 17 uA and 3 uA in the plan's budget, because each unit of weight carries 1.2 uA rather than 1 uA and the two copies of the bias branch carry 7.5 uA. The copies of ``drv_nbias`` load ``go`` and ``vcn``, which the start-up must charge: at the slow corner and -40 C, ``startup.t90_us`` went from 1.720 us before the driver joined (commit 63f1dff) to 1.849 us with it (``signoff run`` at commit da645f3), against the limit of 2 us. The redesigned start-up takes 0.353 us there, and its doubled feed of ``bias_n`` and its pull-up raise the supply current by 0.4 uA at slow and -40 C and by 1.0 uA at fast and 125 C, against 42.0 uA and 66.3 uA in the run at commit da645f3.
 
 Schematic before layout
 -----------------------
