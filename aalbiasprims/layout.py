@@ -110,3 +110,23 @@ def via_pair(drawing, layer, x, y):
     offset = via_pair_offset(layer)
     for centre in (x - offset, x + offset):
         via(drawing, layer, centre, y)
+
+
+def wide_part(region, width):
+    """The parts of a region's lines that are wider than width, an even length in nm: what is left
+    of the region after it shrinks by half the width and grows back."""
+    if width % 2:
+        raise ValueError(f"width {width} nm is odd, so half of it is off the database grid")
+    half = width // 2
+    return region.merged().sized(-half).sized(half)
+
+
+def beside_wide(region, wide):
+    """Edge pairs where a region comes closer than a wide-line rule's space to its own part wider than
+    the rule's width, over a run of more than the rule's run.
+
+    The check is not shielded: an edge of the wide part lies on an edge of the region, and a shielded
+    check counts that edge as lying between the two lines, so it finds no pair.
+    """
+    return region.separation_check(wide_part(region, wide.width), wide.space, False, db.Metrics.Euclidian,
+                                   None, wide.run + 1, None, False)

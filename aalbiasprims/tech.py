@@ -2,6 +2,7 @@ import json
 import os
 import xml.etree.ElementTree as ElementTree
 from collections.abc import Mapping
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
@@ -48,9 +49,10 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 DRAWN_RULES = (
     "Act.a", "Act.b", "Gat.a", "Gat.b", "Gat.c",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
-    "M1.a", "M1.b", "M1.c1",
+    "M1.a", "M1.b", "M1.c1", "M1.e", "M1.e_w", "M1.e_cr", "M1.f", "M1.f_w", "M1.f_cr",
     "V1.a", "V1.b", "V1.c", "V1.c1",
-    "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d", "Mn.e", "Vn.a", "Vn.b", "Vn.c", "Vn.c1",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d", "Mn.e", "Mn.e_w", "Mn.e_cr", "Mn.f", "Mn.f_w", "Mn.f_cr",
+    "Vn.a", "Vn.b", "Vn.c", "Vn.c1",
     "pSD.c", "pSD.c1", "NW.e",
 )
 
@@ -127,6 +129,33 @@ def rule_um(name):
 def rule(name):
     """Rule value in database units (nm)."""
     return int(round(rule_um(name) / DBU_UM))
+
+
+@dataclass(frozen=True)
+class WideRule:
+    """A space rule beside a wide line: the least space to a line wider than width, where the two
+    run side by side over more than run, in nm."""
+
+    name: str
+    width: int
+    space: int
+    run: int
+
+
+def wide_rules(metal):
+    """The wide-line space rules of a metal layer, by their names in the kit's DRC deck."""
+    if metal not in METALS:
+        raise KeyError(f"{metal} is not one of {', '.join(METALS)}")
+    family = "M1" if metal == "Metal1" else "Mn"
+    return tuple(WideRule(f"M{metal[5:]}.{letter}", rule(f"{family}.{letter}_w"), rule(f"{family}.{letter}"),
+                          rule(f"{family}.{letter}_cr"))
+                 for letter in ("e", "f"))
+
+
+def space_beside(metal, width):
+    """The least space of any line to a line of this width in nm, over a run of any length."""
+    plain = rule("M1.b" if metal == "Metal1" else "Mn.b")
+    return max([plain] + [wide.space for wide in wide_rules(metal) if width > wide.width])
 
 
 def _parameter_um(key):

@@ -4,9 +4,9 @@ from functools import cached_property
 import klayout.db as db
 
 from . import cells
-from .layout import Drawing, via_pair
+from .layout import Drawing, via_pair, wide_part
 from .primitives.device_array import pitches
-from .tech import DBU_UM, rule, to_dbu
+from .tech import DBU_UM, rule, space_beside, to_dbu, wide_rules
 
 # chosen: space between cell outlines, between the channel and the cells next to it, and the width
 # of the supply tracks, wide so that the return currents of the cells move the reference's ground little
@@ -172,7 +172,8 @@ class Tile:
         corners = {}
         track_y = self.track_y()
         reach = rule("Vn.a") // 2 + rule("Mn.c1") + rule("Mn.b")
-        across = pitches().trunk_width + rule("Mn.b")
+        # trunks are wide lines, so two that run side by side keep the wide-line space
+        across = pitches().trunk_width + space_beside("Metal3", pitches().trunk_width)
         trunks = []
         start = 0
         for _, below, above in self.sections():
@@ -348,7 +349,9 @@ class Tile:
         return drawing
 
     def _check_spacing(self, shapes, layer):
-        """Refuse shapes of two nets on one layer that touch or come closer than the spacing rule."""
+        """Refuse shapes of two nets on one layer that touch or come closer than the spacing rule,
+        or closer than a wide-line space rule beside a line of the other net wider than its width,
+        where the two run side by side over more than its run."""
         space = rule("Mn.b")
         joined = {}
         for track, boxes in shapes.items():
@@ -362,6 +365,18 @@ class Tile:
                 if not touch.is_empty() or not near.is_empty():
                     where = (touch.bbox() if not touch.is_empty() else near.polygons().bbox())
                     raise ValueError(f"nets {net} and {other}: {layer} closer than {space} nm at {where}")
+        for wide in wide_rules(layer):
+            lines = {net: wide_part(region, wide.width) for net, region in regions.items()}
+            for net in names:
+                for other in names:
+                    if other == net or lines[other].is_empty():
+                        continue
+                    near = regions[net].separation_check(lines[other], wide.space, False, db.Metrics.Euclidian,
+                                                         None, wide.run + 1, None, False)
+                    if not near.is_empty():
+                        raise ValueError(f"nets {net} and {other}: {layer} closer than {wide.space} nm beside a "
+                                         f"line of {other} wider than {wide.width} nm over more than {wide.run} nm "
+                                         f"({wide.name}) at {near.polygons().bbox()}")
 
     def _check_noise(self, trunks, tracks):
         """Refuse a noisy wire near a quiet one without the VSS track between them, and a noisy trunk over

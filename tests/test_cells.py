@@ -29,7 +29,7 @@ def test_own_checks_pass_on_every_cell(build, check, name):
     assert run(check, [gds(build, name)]) == []
 
 
-@pytest.mark.parametrize("check", ["end_dummies", "trunk_ties"])
+@pytest.mark.parametrize("check", ["end_dummies", "trunk_ties", "wide_space"])
 @pytest.mark.parametrize("name", [*CELLS, *TILES])
 def test_layout_checks_pass_on_every_cell_and_the_tile(build, check, name):
     assert run(check, [gds(build, name)]) == []

@@ -87,3 +87,22 @@ def test_a_garbled_or_missing_kit_value_fails(fresh_kit, monkeypatch, tmp_path):
 def test_snap_rounds_to_the_grid_both_ways():
     assert [tech.snap(value) for value in (0, 1, 5, 6)] == [0, 5, 5, 10]
     assert [tech.snap(value, down=True) for value in (0, 4, 5, 9, -1)] == [0, 0, 5, 5, -5]
+
+
+def test_wide_line_rules_come_from_the_kit():
+    assert tech.wide_rules("Metal1") == (tech.WideRule("M1.e", 300, 220, 1000), tech.WideRule("M1.f", 10000, 600, 10000))
+    assert tech.wide_rules("Metal3") == (tech.WideRule("M3.e", 390, 240, 1000), tech.WideRule("M3.f", 10000, 600, 10000))
+    with pytest.raises(KeyError, match="Metal5"):
+        tech.wide_rules("Metal5")
+
+
+@pytest.mark.parametrize("metal, width, space", [("Metal1", 300, 180), ("Metal1", 305, 220), ("Metal3", 390, 210),
+                                                 ("Metal3", 395, 240), ("Metal4", 10000, 240), ("Metal4", 10005, 600)])
+def test_the_space_beside_a_line_just_past_each_width(metal, width, space):
+    assert tech.space_beside(metal, width) == space
+
+
+def test_a_changed_kit_changes_the_wide_line_space(fresh_kit, monkeypatch, tmp_path):
+    altered_kit(tmp_path, monkeypatch, Mn_e=0.25, Mn_e_w=0.6)
+    assert tech.space_beside("Metal3", 605) == 250
+    assert tech.space_beside("Metal3", 600) == 210

@@ -38,15 +38,55 @@ def test_own_checks_pass_on_the_tile(build, check):
     assert run(check, [build / "gds" / "bias_tile.gds"]) == []
 
 
+def two_nets(gap, widths=(390, 390), run=5000):
+    """A line of gp and one of vcp to its right, gap apart, side by side over run."""
+    first, second = widths
+    return {"gp": [(0, 0, first, 5000)], "vcp": [(first + gap, 5000 - run, first + gap + second, 10000 - run)]}
+
+
 @pytest.mark.parametrize("layer", ["Metal3", "Metal4"])
 @pytest.mark.parametrize("gap, fails", [(0, True), (205, True), (210, False)])
 def test_two_nets_must_keep_the_spacing_rule(layer, gap, fails):
-    shapes = {"gp": [(0, 0, 610, 5000)], "vcp": [(610 + gap, 0, 1220 + gap, 5000)]}
     if fails:
-        with pytest.raises(ValueError, match=f"nets gp and vcp: {layer} closer"):
-            bias_tile._check_spacing(shapes, layer)
+        with pytest.raises(ValueError, match=f"nets gp and vcp: {layer} closer than 210 nm at"):
+            bias_tile._check_spacing(two_nets(gap), layer)
     else:
-        bias_tile._check_spacing(shapes, layer)
+        bias_tile._check_spacing(two_nets(gap), layer)
+
+
+@pytest.mark.parametrize("layer", ["Metal3", "Metal4"])
+@pytest.mark.parametrize("widths, wide", [((610, 390), "gp"), ((390, 610), "vcp"), ((610, 610), None)])
+@pytest.mark.parametrize("gap, fails", [(235, True), (240, False)])
+def test_two_nets_keep_the_wide_line_space_beside_either_wide_line(layer, widths, wide, gap, fails):
+    if fails:
+        number = layer[-1]
+        wide = f"of {wide} " if wide else "of (gp|vcp) "
+        with pytest.raises(ValueError, match=f"closer than 240 nm beside a line {wide}wider than 390 nm over more "
+                                             f"than 1000 nm \\(M{number}.e\\)"):
+            bias_tile._check_spacing(two_nets(gap, widths), layer)
+    else:
+        bias_tile._check_spacing(two_nets(gap, widths), layer)
+
+
+@pytest.mark.parametrize("widths, run, fails", [((395, 390), 5000, True), ((390, 390), 5000, False),
+                                                ((610, 610), 1005, True), ((610, 610), 1000, False)])
+def test_the_wide_line_space_takes_a_line_wider_than_its_width_over_more_than_its_run(widths, run, fails):
+    if fails:
+        with pytest.raises(ValueError, match="M3.e"):
+            bias_tile._check_spacing(two_nets(210, widths, run), "Metal3")
+    else:
+        bias_tile._check_spacing(two_nets(210, widths, run), "Metal3")
+
+
+def test_trunks_placed_at_the_plain_space_are_refused(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "aalbiasprims", copy / "aalbiasprims")
+    with open(ROOT / "tests/faults/trunk_plain_space.patch") as patch:
+        subprocess.run(["patch", "-p1", "-s"], cwd=copy, stdin=patch, check=True)
+    command = [sys.executable, "-c", "import aalbiasprims.tile"]
+    result = subprocess.run(command, cwd=copy, capture_output=True, text=True,
+                            env={**__import__("os").environ, "PYTHONPATH": str(copy)})
+    assert result.returncode == 1 and "(M3.e)" in result.stderr, result.stderr[-2000:]
 
 
 def test_tile_refuses_a_cell_placed_twice():

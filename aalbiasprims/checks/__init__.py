@@ -1,4 +1,5 @@
-from aalbiasprims.checks import centroids, end_dummies, guard_rings, klayout_lvs, lef_pins, surroundings, trunk_ties
+from aalbiasprims.checks import (centroids, end_dummies, guard_rings, klayout_lvs, lef_pins, surroundings, trunk_ties,
+                                 wide_space)
 
 CHECKS = {
     "lef_pins": lef_pins.check,
@@ -8,10 +9,12 @@ CHECKS = {
     "end_dummies": end_dummies.check,
     "klayout_lvs": klayout_lvs.check,
     "trunk_ties": trunk_ties.check,
+    "wide_space": wide_space.check,
 }
 
 # checks that compare the layout with its SPICE view
-READ_NETLIST = ("centroids", "guard_rings", "surroundings", "end_dummies", "klayout_lvs", "trunk_ties")
+READ_NETLIST = ("centroids", "guard_rings", "surroundings", "end_dummies", "klayout_lvs", "trunk_ties",
+                "wide_space")
 
 # checks that can pass with a note
 NOTING = ("centroids", "surroundings")

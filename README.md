@@ -37,7 +37,7 @@ A `CascodeMirror` is a cell of two `DeviceArray` cells, `NAME_cascode` and `NAME
 
 ## Tile
 
-`bias_tile` holds the beta-multiplier current reference, the distribution tree and the excitation driver. Its cells sit in tiers above and below one routing channel, the reference and the distribution tree in a west section and the driver's switches, unit sources and clock buffers in an east section 5 um to its right. Each cell's Metal3 trunks run straight on to the channel, where a Via3 pair joins each to a Metal4 track of its net. A net that only one section reaches shares its track's height with one of the other section. `VDD`, `VSS`, `isnk0` to `isnk3`, `isrc0` and `isrc1` are the tile's pins on Metal4 at the channel's left end, and the clocks and `exc` at its right end. The supply tracks are 2 um wide, and the east section has a `VDD` and a `VSS` track of its own that meet the west's only at the pins, joined by a Metal3 strap along the left edge, so that the clock buffers' current never flows along the reference's supply. The placement keeps the trunks of different nets apart, and the router refuses any Metal3 or Metal4 of two nets closer than the spacing rule. It also refuses, naming each wire, a clock, switch-gate or `exc` wire that comes within 5 um of a wire of `gp`, `vcp`, `vcn`, `na`, `go` or an output without a `VSS` track between them, and a clock trunk over another cell. The tile's SPICE view is written from the same table of instances and nets, so LVS of the tile checks the routing. The design and its figures are in `doc/datasheet.rst`.
+`bias_tile` holds the beta-multiplier current reference, the distribution tree and the excitation driver. Its cells sit in tiers above and below one routing channel, the reference and the distribution tree in a west section and the driver's switches, unit sources and clock buffers in an east section 5 um to its right. Each cell's Metal3 trunks run straight on to the channel, where a Via3 pair joins each to a Metal4 track of its net. A net that only one section reaches shares its track's height with one of the other section. `VDD`, `VSS`, `isnk0` to `isnk3`, `isrc0` and `isrc1` are the tile's pins on Metal4 at the channel's left end, and the clocks and `exc` at its right end. The supply tracks are 2 um wide, and the east section has a `VDD` and a `VSS` track of its own that meet the west's only at the pins, joined by a Metal3 strap along the left edge, so that the clock buffers' current never flows along the reference's supply. The placement keeps the trunks of different nets apart, those that run side by side at least the wide-line space (M3.e, 0.24 um beside a line wider than 0.39 um) apart, as the trunks are 0.61 um wide. The router refuses any Metal3 or Metal4 of two nets closer than the spacing rule, or closer than a wide-line space rule (Mn.e, Mn.f) beside a line of the other net wider than that rule's width over a run longer than its run. It also refuses, naming each wire, a clock, switch-gate or `exc` wire that comes within 5 um of a wire of `gp`, `vcp`, `vcn`, `na`, `go` or an output without a `VSS` track between them, and a clock trunk over another cell. The tile's SPICE view is written from the same table of instances and nets, so LVS of the tile checks the routing. The design and its figures are in `doc/datasheet.rst`.
 
 | cell | contents |
 |---|---|
@@ -99,8 +99,9 @@ Run as `python -m aalbiasprims.checks NAME GDS... [--netlist FILE]`, and on ever
 | `end_dummies` | every row and every diffusion island of a MOS array, and every row of a resistor array, starts and ends with a dummy whose space to its neighbour is the row's most common gate or body space, and the layout holds as many dummy fingers per diffusion net and dummy units per model as the netlist |
 | `guard_rings` | each group lies alone in the hole of exactly one closed tap ring of its kind, contacted under Metal1 along all four sides with no gap over 1 um between contacts, and tied by metal to a label of the group's bulk net, and no active device lies outside a ring |
 | `klayout_lvs` | the kit's KLayout LVS matches the cell against its netlist |
+| `wide_space` | on each of Metal1 to Metal4 of the flattened layout, no line comes closer to a line wider than a wide-line rule's width (M1.e, M1.f, Mn.e, Mn.f from the kit's tech file) than that rule's space over a run longer than its run, every port of the top cell's subckt is labelled in the top cell on metal, and the layout holds a line wider than one of the widths |
 | `trunk_ties` | every tie of a bus, track, ring or strap to a labelled Metal3 trunk has two cuts or more in each via layer, counted in the flattened layout with the cuts of one tie being those on one metal polygon that lie no further apart than the via spacing rule, every trunk has a tie, and every port of a subckt is labelled in the cell of its name |
 
-`centroids` and `surroundings` pass a cell whose netlist holds no matched MOS group (`bias_n`, `bias_p`, `core_ncascode` and the resistor arrays) with one note that names the netlist, printed as `NAME: note TEXT` before `NAME: pass`, so pytest runs them on every cell. `end_dummies` and `trunk_ties` also run on `bias_tile`. Devices of no matched group (`bias_n`, `bias_p`, `core_ncascode`) must lie in a ring's hole, and that ring is held to the same sides and tie as a group's. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
+`centroids` and `surroundings` pass a cell whose netlist holds no matched MOS group (`bias_n`, `bias_p`, `core_ncascode` and the resistor arrays) with one note that names the netlist, printed as `NAME: note TEXT` before `NAME: pass`, so pytest runs them on every cell. `end_dummies`, `trunk_ties` and `wide_space` also run on `bias_tile`. Devices of no matched group (`bias_n`, `bias_p`, `core_ncascode`) must lie in a ring's hole, and that ring is held to the same sides and tie as a group's. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
 
-`signoff` runs LVS with Magic and Netgen. The kit's KLayout LVS, which the requirements name, is run by `klayout_lvs` as a stand-in, and that gap stays open as a `tool:` row in `signoff/pending`. Netgen merges the series units of a resistor array and compares no resistor sizes, so a wrong unit count passes `signoff`'s lvs and is caught by `klayout_lvs`, which compares the merged length.
+`signoff` runs LVS with Magic and Netgen. The kit's KLayout LVS, which the requirements name, is run by `klayout_lvs` as a stand-in, and that gap stays open as a `tool:` row in `signoff/pending`. `signoff`'s drc runs the kit's KLayout deck, whose checks of the wide-line space rules (M1.e, M1.f and Mn.e, Mn.f) are separation checks of a layer against its own wide part, which KLayout runs shielded: the wide line's own edge lies between the two lines, so the checks find no pair of separate lines (two Metal3 lines 0.61 um wide and 0.21 um apart over 20 um, drawn by `wide_lines.draw` of `tests/cases/wide_lines.py` with `width=610, other_width=610, gap=210, length=20000`, pass the `metaln` table of the kit's `run_drc.py` under KLayout 0.30.8). `wide_space` checks those rules unshielded on every cell and the tile in pytest, and that gap stays open as a `tool:` row in `signoff/pending`. Netgen merges the series units of a resistor array and compares no resistor sizes, so a wrong unit count passes `signoff`'s lvs and is caught by `klayout_lvs`, which compares the merged length.
