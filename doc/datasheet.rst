@@ -57,7 +57,7 @@ Ports
      - output
      - excitation current, a cell's current while its phase is high
 
-The pins are on Metal4 at the ends of the routing channel, the supplies and the outputs at the left end and the clocks and ``exc`` at the right end. ``VDD`` and ``VSS`` are 2 um wide. The tile measures 266.8 um by 139.9 um (37,322 um2, ``make views`` at commit 0d7723e), which misses the stretch row area (at most 20,000 um2) before the load has joined. It measured 251.3 um by 145.5 um (36,557 um2) before the start-up was redesigned, when the sense cell sat in a tier of its own. The reference and the distribution tree took 120.3 um by 138.2 um (16,624 um2) before the driver joined.
+The pins are on Metal4 at the ends of the routing channel, the supplies and the outputs at the left end and the clocks and ``exc`` at the right end. ``VDD`` and ``VSS`` are 2 um wide. The tile measures 266.8 um by 139.9 um (37,326 um2, the LEF's SIZE of 266.845 um by 139.880 um from ``make views`` at commit 96b4447), which misses the stretch row area (at most 20,000 um2) before the load has joined. It measured 251.3 um by 145.5 um (36,557 um2) before the start-up was redesigned, when the sense cell sat in a tier of its own. The reference and the distribution tree took 120.3 um by 138.2 um (16,624 um2) before the driver joined.
 
 Reference
 ---------
