@@ -104,4 +104,4 @@ Run as `python -m aalbiasprims.checks NAME GDS... [--netlist FILE]`, and on ever
 
 `centroids` and `surroundings` pass a cell whose netlist holds no matched MOS group (`bias_n`, `bias_p`, `core_ncascode` and the resistor arrays) with one note that names the netlist, printed as `NAME: note TEXT` before `NAME: pass`, so pytest runs them on every cell. `end_dummies`, `trunk_ties` and `wide_space` also run on `bias_tile`. Devices of no matched group (`bias_n`, `bias_p`, `core_ncascode`) must lie in a ring's hole, and that ring is held to the same sides and tie as a group's. The kit's deck flattens a layout and reads every label as a top-level port, so `klayout_lvs` checks a copy of a hierarchical layout without the labels below its top cell.
 
-`signoff` runs LVS with Magic and Netgen. The kit's KLayout LVS, which the requirements name, is run by `klayout_lvs` as a stand-in, and that gap stays open as a `tool:` row in `signoff/pending`. `signoff`'s drc runs the kit's KLayout deck, whose checks of the wide-line space rules (M1.e, M1.f and Mn.e, Mn.f) are separation checks of a layer against its own wide part, which KLayout runs shielded: the wide line's own edge lies between the two lines, so the checks find no pair of separate lines (two Metal3 lines 0.61 um wide and 0.21 um apart over 20 um, drawn by `wide_lines.draw` of `tests/cases/wide_lines.py` with `width=610, other_width=610, gap=210, length=20000`, pass the `metaln` table of the kit's `run_drc.py` under KLayout 0.30.8). `wide_space` checks those rules unshielded on every cell and the tile in pytest, and that gap stays open as a `tool:` row in `signoff/pending`. Netgen merges the series units of a resistor array and compares no resistor sizes, so a wrong unit count passes `signoff`'s lvs and is caught by `klayout_lvs`, which compares the merged length.
+`signoff` runs LVS with Magic and Netgen. The kit's KLayout LVS, which the requirements name, is run by `klayout_lvs` as a stand-in, and that gap stays open as a `tool:` row in `signoff/pending`. `signoff`'s drc runs the kit's KLayout deck, whose checks of the wide-line space rules (M1.e, M1.f and Mn.e, Mn.f) are separation checks of a layer against its own wide part, which KLayout runs shielded. Where both lines are wider than the rule's width, each line's own edge lies between the two lines and shields the other, so the checks find no such pair. Two Metal3 lines 0.61 um wide and 0.21 um apart over 20 um pass the `metaln` table of the kit's `run_drc.py` under KLayout 0.30.8, while a 0.61 um line beside a 0.2 um line at the same space fails it as M3.e. Both are drawn by `wide_lines.draw` of `tests/cases/wide_lines.py`, with `width=610, gap=210, length=20000` and with `other_width=610` added. `wide_space` checks those rules unshielded on every cell and the tile in pytest, and that gap stays open as a `tool:` row in `signoff/pending`. Netgen merges the series units of a resistor array and compares no resistor sizes, so a wrong unit count passes `signoff`'s lvs and is caught by `klayout_lvs`, which compares the merged length.
