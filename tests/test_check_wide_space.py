@@ -11,7 +11,8 @@ def failures(tmp_path, **options):
 
 
 def one(found, rule, distance):
-    return len(found) == 1 and found[0].split(": ", 1)[1].startswith(f"{rule}: ") and f" {distance} nm from" in found[0]
+    named = found[0].split(": ", 1)[1].startswith(f"{rule}: ") if len(found) == 1 else False
+    return named and f" {distance} nm from" in found[0]
 
 
 @pytest.mark.parametrize("wide_right", [False, True])
@@ -54,7 +55,8 @@ def test_two_trunks_at_the_plain_space_are_named_once(tmp_path):
 
 def test_a_port_without_a_label_on_metal_fails(tmp_path):
     found = failures(tmp_path, label=False)
-    assert len(found) == 2 and all("of subckt lines has no label on metal in the top cell" in line for line in found), found
+    unlabelled = [line for line in found if "of subckt lines has no label on metal in the top cell" in line]
+    assert len(found) == 2 and unlabelled == found, found
 
 
 def test_nothing_wide_to_judge_fails(tmp_path):

@@ -90,8 +90,10 @@ def test_snap_rounds_to_the_grid_both_ways():
 
 
 def test_wide_line_rules_come_from_the_kit():
-    assert tech.wide_rules("Metal1") == (tech.WideRule("M1.e", 300, 220, 1000), tech.WideRule("M1.f", 10000, 600, 10000))
-    assert tech.wide_rules("Metal3") == (tech.WideRule("M3.e", 390, 240, 1000), tech.WideRule("M3.f", 10000, 600, 10000))
+    assert tech.wide_rules("Metal1") == (tech.WideRule("M1.e", 300, 220, 1000),
+                                         tech.WideRule("M1.f", 10000, 600, 10000))
+    assert tech.wide_rules("Metal3") == (tech.WideRule("M3.e", 390, 240, 1000),
+                                         tech.WideRule("M3.f", 10000, 600, 10000))
     with pytest.raises(KeyError, match="Metal5"):
         tech.wide_rules("Metal5")
 

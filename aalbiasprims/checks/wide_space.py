@@ -1,11 +1,3 @@
-"""The space beside wide metal lines, by the kit's wide-line rules M1.e, M1.f and Mn.e, Mn.f.
-
-On every metal that the cells draw, the flattened layout is checked against the part of itself that
-is wider than each rule's width, for spaces under the rule's space over a run of more than the rule's
-run. The lines under the top cell's port labels tell that there is something to judge: every port of
-the cell's subckt must be labelled in the top cell on a metal shape.
-"""
-
 import klayout.db as db
 
 from aalbiasprims.checks import netlist as spice
