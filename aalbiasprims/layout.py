@@ -121,13 +121,13 @@ def wide_part(region, width):
     return region.merged().sized(-half).sized(half)
 
 
-def beside_wide(region, wide):
-    """Edge pairs where a region comes closer than a wide-line rule's space to its own part wider than
-    the rule's width, over a run of more than the rule's run.
+def beside_wide(region, wide, lines=None):
+    """Edge pairs where a region comes closer than a wide-line rule's space to lines wider than the rule's
+    width, its own wide part unless other lines are given, over a run of more than the rule's run.
 
     The check is not shielded: an edge of the wide part lies on an edge of the region, and where both
     lines are wide, a shielded check counts each line's own edge as lying between the two, so it finds
     no pair.
     """
-    return region.separation_check(wide_part(region, wide.width), wide.space, False, db.Metrics.Euclidian,
-                                   None, wide.run + 1, None, False)
+    lines = wide_part(region, wide.width) if lines is None else lines
+    return region.separation_check(lines, wide.space, False, db.Metrics.Euclidian, None, wide.run + 1, None, False)

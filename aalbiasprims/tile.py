@@ -4,7 +4,7 @@ from functools import cached_property
 import klayout.db as db
 
 from . import cells
-from .layout import Drawing, via_pair, wide_part
+from .layout import Drawing, beside_wide, via_pair, wide_part
 from .primitives.device_array import pitches
 from .tech import DBU_UM, rule, space_beside, to_dbu, wide_rules
 
@@ -371,8 +371,7 @@ class Tile:
                 for other in names:
                     if other == net or lines[other].is_empty():
                         continue
-                    near = regions[net].separation_check(lines[other], wide.space, False, db.Metrics.Euclidian,
-                                                         None, wide.run + 1, None, False)
+                    near = beside_wide(regions[net], wide, lines[other])
                     if not near.is_empty():
                         raise ValueError(f"nets {net} and {other}: {layer} closer than {wide.space} nm beside a "
                                          f"line of {other} wider than {wide.width} nm over more than {wide.run} nm "

@@ -3,13 +3,9 @@ import klayout.db as db
 from aalbiasprims.checks import netlist as spice
 from aalbiasprims.checks.extract import check_files
 from aalbiasprims.checks.layout import CheckError, layer, read_gds, region, top_cell
+from aalbiasprims.checks.trunk_ties import where
 from aalbiasprims.layout import beside_wide, wide_part
-from aalbiasprims.tech import DBU_UM, METALS, wide_rules
-
-
-def where(box):
-    centre = box.center()
-    return f"({centre.x * DBU_UM:.3f}, {centre.y * DBU_UM:.3f}) um"
+from aalbiasprims.tech import METALS, wide_rules
 
 
 def load(path, netlist=None):
